@@ -1,0 +1,72 @@
+* krias_bias
+.subckt krias_bias VIN VSS EN_A EN_B VREF REFSS PB PBC NB NBC
+
+* beta multiplier core
+* The mirror and the NB diode have the line sizes, so PB and NB are the lines themselves.
+XMPA PB PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB NB PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four units of XMN1 for a ratio of 4
+XMN2A PB NB degen VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2B PB NB degen VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2C PB NB degen VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2D PB NB degen VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 42 kOhm, trimmed for 2.0 uA at tt and 27 C
+XRDEG degen VSS VSS sky130_fd_pr__res_high_po w=0.35 l=41
+
+* NBC generator
+* about 0.2 uA from PB into a 4 x 20 um diode stack, which sits at 1.1 to 1.25 V at every corner
+XMNBC NBC PB VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W=0.42 at L=20 stops ngspice at ss (negative pclm), so the long devices use W=0.5
+XMNBC1 nbc1 NBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNBC2 nbc2 NBC nbc1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNBC3 nbc3 NBC nbc2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNBC4 NBC NBC nbc3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* PBC generator
+* A 0.2 uA NB copy against a weak 3 x 20 um PMOS diode keeps PBC within 60 mV of VSS.
+* A PMOS cascode with its bulk at VIN needs almost all of 1.65 V, and any PBC above VSS is lost margin.
+XMPBC PBC NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPBC1 pbc1 PBC VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPBC2 pbc2 PBC pbc1 VIN sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPBC3 PBC PBC pbc2 VIN sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* start-up
+* hold is NOR(NBC, EN_B) from small logic devices, as it drives only gates.
+* NBC only rises once the PB copy into its stack conducts, so hold stays high until the core runs,
+* and the gate draws only subthreshold current after that.
+XMPU1 pullup EN_B VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPU2 hold NBC pullup VIN sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSENSE hold NBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMHOLDOFF hold EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Pull PB to VSS, never into NB. With hold taken from NBC, a PB-to-NB device shorts
+* the loop and latches a dead state at ss and 1.65 V. L=8 keeps the start-up overshoot below 4x.
+XMSU PB hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* disable clamps
+* small, as they only pull gate lines; L=0.5 for low leakage while enabled
+XMOFF1 PB EN_A VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFF2 PBC EN_A VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFF3 NB EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFF4 NBC EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* soft start
+* 100 kOhm into 10.2 pF
+XRSS VREF REFSS VSS sky130_fd_pr__res_high_po w=0.35 l=99.5
+XCSS1 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCSS2 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCSS3 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCSS4 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCSS5 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCSS6 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* W=2 leaves REFSS a few mV above VSS against 100 kOhm from VREF
+XMSS1 REFSS EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSS2 REFSS hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* line decoupling, 1 pF each
+XCPB PB VIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCPBC PBC VIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCNBC NBC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+.ends krias_bias

@@ -1,0 +1,1 @@
+"""KRIAS regulator: production trim and its measurements."""

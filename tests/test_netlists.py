@@ -1,0 +1,23 @@
+"""Typed netlists match the scripts that write them."""
+
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def test_pass_netlist_is_current(tmp_path):
+    output = tmp_path / "krias_pass.spice"
+    subprocess.run([sys.executable, str(ROOT / "circuits" / "krias_pass.py"), str(output)], check=True, cwd=ROOT)
+    assert output.read_text() == (ROOT / "circuits" / "krias_pass.spice").read_text()
+
+
+def test_no_multiplier_on_own_subcircuits():
+    own = {path.stem for path in (ROOT / "circuits").glob("krias_*.spice")}
+    for path in (ROOT / "circuits").glob("*.spice"):
+        text = path.read_text().replace("\n+", " ")
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0].upper().startswith("X") and words[-1] in own:
+                assert not any(word.lower().startswith("m=") for word in words), line

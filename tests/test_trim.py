@@ -1,0 +1,65 @@
+"""Trim procedure: known answers, range ends and bad input."""
+
+import pytest
+
+from krias import trim
+
+
+def output_for(code_hit):
+    """Output at the default code of a part that lands exactly on 1.2 V at code_hit."""
+    return trim.TARGET_V * (trim.BOTTOM_OHM - (code_hit - trim.DEFAULT_CODE) * trim.SEGMENT_OHM) / trim.BOTTOM_OHM
+
+
+def test_nominal_part_keeps_default_code():
+    assert trim.choose_code(1.200) == 8
+
+
+@pytest.mark.parametrize("code_hit", [11, 4, 9, 7])
+def test_known_answer_both_signs(code_hit):
+    assert trim.choose_code(output_for(code_hit)) == code_hit
+
+
+def test_low_part_moves_up_by_step():
+    # 18 mV low is three steps of 6 mV, so a doubled or reversed step is caught
+    assert trim.choose_code(1.182) == 11
+
+
+def test_measured_at_other_code():
+    vout_at_12 = trim.output_at(12, output_for(10))
+    assert trim.choose_code(vout_at_12, code_measured=12) == 10
+
+
+@pytest.mark.parametrize("code_hit, expected", [(15, 15), (0, 0)])
+def test_range_ends(code_hit, expected):
+    assert trim.choose_code(output_for(code_hit)) == expected
+
+
+@pytest.mark.parametrize("beyond", [16.5, 17, -1.5, -2])
+def test_beyond_range_is_rejected(beyond):
+    with pytest.raises(trim.TrimError):
+        trim.choose_code(output_for(beyond))
+
+
+def test_read_measurement():
+    assert trim.read_measurement("x = 1\nvout_v = 1.2043\n") == pytest.approx(1.2043)
+
+
+@pytest.mark.parametrize("text", ["", "vout_v = 1.2.3\n", "vout_v = nan1\n", "vout_v = 1.2\nvout_v = 1.3\n", "vout = 1.2\n"])
+def test_missing_or_garbled_measurement_fails(text):
+    with pytest.raises(trim.TrimError):
+        trim.read_measurement(text)
+
+
+def test_dead_output_is_rejected():
+    with pytest.raises(trim.TrimError):
+        trim.choose_code(0.002)
+
+
+def test_command_line(tmp_path, capsys):
+    good = tmp_path / "good.txt"
+    good.write_text("vout_v = 1.182\n")
+    assert trim.main([str(good)]) == 0
+    assert capsys.readouterr().out.strip() == "code = 11"
+    bad = tmp_path / "bad.txt"
+    bad.write_text("vout_v = ?\n")
+    assert trim.main([str(bad)]) == 1
