@@ -11,7 +11,7 @@ XMtr SR PB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=1
 XM1 FOLD INP SL SL sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM2 FOLDR INN SR SR sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* degeneration, 2 x 43 kOhm, sets gm1 near 20 uS
+* degeneration, 2 x 43 kOhm, sets gm1 near 16 uS
 XRdeg SL SR VSS sky130_fd_pr__res_high_po w=0.69 l=180
 
 * sink reference, 2 uA into a degenerated diode
@@ -29,7 +29,7 @@ XRnref8 RN7 VSS VSS sky130_fd_pr__res_high_po w=1 l=28
 XCnref NREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * NMOS cascode bias, 2 uA into a weak diode
-* long and narrow so NBC sits a cascode VGS above a 0.5 V folding node
+* long and narrow so NBC sits a cascode VGS above a 0.4 V folding node
 XMnbcp NBC PB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMnbc NBC NBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCnbc NBC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -30,8 +30,8 @@ XMret4 FOLD NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 
 * Ck1 and Rk1 from the pass gate into X
 * the bottom plate goes on PG, which already carries the pass gate capacitance
-* Ck1 5 pF and Rk = Rk1 + 1/gmk2 = 105 kOhm put Z1 near 300 kHz
-* Rk / N = 26 kOhm gives Kp = 0.26 with gm1 = 20 uS
+* Ck1 5 pF and Rk = Rk1 + 1/gmk2 = 124 kOhm put Z1 near 255 kHz
+* Rk / N = 31 kOhm gives Kp = 0.25 with gm1 = 16 uS
 XCk1 K PG sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XRk1 K X VSS sky130_fd_pr__res_high_po w=0.35 l=90
 

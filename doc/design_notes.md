@@ -45,3 +45,13 @@ The sign-off runs use ngspice's HSPICE compatibility mode, in which trapezoidal 
 - A tap tree of wide nfet_01v8 switches put 0.94 pF on FB, a 20 MHz pole, because every half-on subtree loads FB. The switches are graded and small.
 - With nfet_01v8 the tree could not meet both FB targets at ss_cold (13.6 kOhm at 170 fF, or 11.2 kOhm at 371 fF). The tree uses nfet_01v8_lvt.
 - The lvt bin for W from 3 to about 4.5 um at L = 0.15 um stops ngspice with a negative pclm at ff. The tree widths avoid that range.
+
+## Untrimmed spread far beyond the trim range
+
+The trim bench over 20 mismatch samples at each corner found untrimmed errors from -408 to +111 mV (3 sigma about 440 mV at tt), so most parts cannot be trimmed. The folding sinks are not the cause, since their source resistors hold their share near 3 mV. The cause is the DC current of Mk1 (8 uA), which is a copy of Mk2 through a current mirror and is returned at FOLD by four NB sinks against Mk2's one. Any error of that copy enters FOLD as a current and is divided by gm1 = 16 uS. For the small Mk devices (1 um2 each, chosen for the pole at X) the copy error is several percent, which is tens of millivolts at FB.
+
+Source degeneration of Mk1 and Mk2 helps less than it first seems. Kp = beta gm1 (Rk / N) fixes Rk / N, and the degeneration resistor is part of Rk, so the DC current of Mk1 is the degeneration drop divided by Rk / N. With heavy degeneration the error at VOUT tends to the threshold mismatch of the Mk pair divided by Kp, about 24 mV (1 sigma) for these devices at Kp = 0.25. Meeting the spread then needs Mk devices of about 6 um2 each, whose capacitance at X must be paid for with more current to keep the pole at X above the inner-loop crossover. This changes the current budget and goes with the next architecture review. The trim procedure rejects a part that it cannot correct, so the trim bench reports such parts at the nearest end code.
+
+## Output noise
+
+The noise bench reads about 880 uV (100 Hz to 100 kHz) at tt. The noise contributions from the same run name the EAF first: the Mk2 bias sink (650 uV, mostly flicker), Mk2 (340 uV), each return sink (170 uV) and the folding sinks (145 uV). Every current noise at FOLD is divided by gm1 = 16 uS, the same mechanism as the offset above, so it is fixed together with it.

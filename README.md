@@ -1,0 +1,105 @@
+# KRIAS
+
+KRIAS is a capacitor-less 1.2 V low-dropout regulator hard macro in SKY130. It feeds the analog column readout of a CMOS image sensor from a 1.65 to 1.95 V rail that the sensor's switching logic shares, so supply rejection is its headline figure. The output carries 200 pF of on-chip MIM capacitance and nothing else, the loop is compensated by enhanced active feedback (EAF), and the output is set once in production by a 4-bit trim code.
+
+This revision is the first cut: every analog block is hand-written SPICE in transistors, the logic is a hand-written netlist of kit standard cells, and nothing is drawn yet.
+
+## Block diagram
+
+```
+           EN, TRIM                      VREF
+              |                            |
+        +------------+   EN_A, EN_B  +------------+
+        | krias_ctrl |-------------->| krias_bias |  PB, NB, NBC to every block
+        +------------+               +------------+
+              | SEL, SELB                  | REFSS (soft start)
+              |                            v
+              |   FB (INN)            +----------+  n1  +--------------+  pg
+              |   +------------------>| krias_ea |----->| krias_stage2 |-----+
+              |   |                   +----------+      +--------------+     |
+              |   |                        ^ FOLD        ^ n1                |
+              |   |                   +-----------+       |                  |
+              |   |                   | krias_eaf |<------+------------------+
+              |   |                   +-----------+      pg                  |
+              v   |                                                          v
+        +---------------------------------------------------------------------+
+        | krias_pass: pass device VIN to VOUT, divider, tap tree, 200 pF MIM   |---> VOUT
+        +---------------------------------------------------------------------+
+```
+
+| Block | File | Function |
+| --- | --- | --- |
+| krias_bias | circuits/krias_bias.spice | beta-multiplier bias with DC start-up, bias lines, soft start of VREF |
+| krias_ea | circuits/krias_ea.spice | folded-cascode error amplifier, degenerated lvt input pair |
+| krias_stage2 | circuits/krias_stage2.spice | common-source second stage with EN footswitch and pass-gate pull-up |
+| krias_eaf | circuits/krias_eaf.spice | enhanced active feedback: Ck1, Rk1, Mk2, Mk1, DC return sink and damping leg |
+| krias_pass | circuits/krias_pass.spice | pfet_01v8 pass device, 30 kOhm divider with 16-tap trim string and tree, 200 pF MIM (typed by circuits/krias_pass.py) |
+| krias_ctrl | circuits/krias_ctrl.spice | kit standard cells: EN buffers, tap select held at 1000b while disabled |
+| krias_ldo | circuits/krias_ldo.spice | top level, instances only |
+
+## Pins
+
+| Pin | Direction | Description |
+| --- | --- | --- |
+| VIN | supply | 1.65 to 1.95 V |
+| VSS | ground | substrate and return |
+| VOUT | output | 1.2 V, 0 to 10 mA |
+| VREF | input | 0.6 V reference, reaches only gates |
+| EN | input | active high, VIN-level logic |
+| TRIM3..TRIM0 | input | trim code, 1000b is nominal, each count adds about 6 mV |
+
+## Results
+
+Every figure below comes from `signoff run signoff/krias.toml` on this revision, simulated on the schematic (no layout is extracted yet), at the corners tt (1.8 V, 27 C), ss_cold (1.65 V, -40 C) and ff_hot (1.95 V, 85 C). The worst figure is given with its corner.
+
+| Row | Limit | Worst figure | Where | Status |
+| --- | --- | --- | --- | --- |
+| Phase margin, 0 to 10 mA | at least 45 deg | 48.1 deg | tt, 10 mA | met |
+| EAF inner-loop margin (project row) | at least 45 deg | 46.3 deg | ff_hot, no load | met |
+| PSRR at 10 kHz, 10 mA | at least 40 dB | 34.1 dB (43.4 at tt) | ss_cold | pending |
+| PSRR at 1 MHz, 10 mA (stretch) | at least 20 dB | 15.0 dB | ss_cold | missed |
+| Undershoot, 0.5 to 10 mA, 1 us edges | at most 250 mV | 490 mV | tt | pending |
+| Overshoot on release | at most 250 mV | 587 mV | ff_hot | pending |
+| Output after one-point trim | within 15 mV | -403 mV | ss_cold, sample 3 | pending |
+| Untrimmed output error, 3 sigma (stretch) | reported | 443 mV | tt | reported |
+| Trim step, smallest and largest | 4.5 to 7.5 mV | 5.56 and 6.46 mV | ss_cold, ff_hot | met |
+| Trim span, code 0 to 15 | 80 to 100 mV | 89.5 mV | ss_cold | met |
+| Load regulation | at most 0.5 mV/mA | 0.010 mV/mA | ff_hot | met |
+| Output at code 1000b, 1 mA, tt | 1.19 to 1.21 V | 1.2043 V | tt | met |
+| Output at code 1000b, 1 mA, corners | 1.155 to 1.245 V | 1.2099 V | ff_hot | met |
+| Settling after a 10 us VIN ramp | at most 20 us | 18.8 us | ss_cold | met |
+| Output after 1 us, 10 us and 1 ms ramps | 1.14 to 1.26 V | 1.2099 V | ff_hot | met |
+| Bias current after a ramp | at least 0.5 uA | 1.44 uA | ss_cold | met |
+| Quiescent current, no load | at most 120 uA | 113.5 uA | tt | met |
+| Output noise, 100 Hz to 100 kHz (stretch) | at most 150 uV | 931 uV | ff_hot | missed |
+| Output with EN low (project row) | at most 50 mV | 0.0002 mV | ff_hot | met |
+| VIN current with EN low (project row) | at most 1 uA | 0.031 uA | ff_hot | met |
+
+The behavioural model, the RTL of krias_ctrl with its flow, and the drawn core are not built yet. Every row that is not met or not built stands in signoff/pending with its reason, and the sign-off prints it on every run.
+
+## Running it
+
+You need a machine with ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 with its venv module, make, patch, and the sign-off tool `signoff`. The project's sign-off is `signoff`: only a last line of SIGNOFF PASS is signed off. This revision ends in SIGNOFF OPEN, which means that everything that failed is on the pending list.
+
+Run every bench once at the typical corner:
+
+    make typical
+
+Run the unit tests and then the whole sign-off, as CI does:
+
+    make test
+
+`make test` builds a venv under build/ for numpy, scipy and pytest. While you work on one bench, `signoff sim signoff/krias.toml BENCH --corner tt` prints its figures, and each run leaves its deck and log under build/signoff/.
+
+The whole sign-off of signoff/krias.toml took 4 min 43 s on 8 cores (about 190 ngspice runs, 120 of them in the 60 trim samples).
+
+## Project layout
+
+| Folder | Contents |
+| --- | --- |
+| circuits/ | one SPICE file a block, and the top level |
+| benches/ | ngspice decks, one a bench, and the trim bench command |
+| krias/ | the trim procedure (Python) |
+| tests/ | pytest, tests/cases/ for inputs written here, tests/fixtures/ for files from elsewhere, tests/faults/ for planted bugs |
+| signoff/ | krias.toml, the copied limits and the pending list |
+| doc/ | design budget, design review and design notes |
