@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from krias import trim  # noqa: E402
+from krias import points, trim  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONDITIONS = [(vin, load, temp) for temp in (-40, 27, 85) for vin in (1.65, 1.95) for load in (0.0, 10e-3)]
@@ -89,16 +89,13 @@ for index, (vin, load, temp) in enumerate(CONDITIONS):
               f'echo "point {index} vout = $&v(vout)"']
 check = run("corners", deck("KRIAS trimmed corners", code, 0.0, "\n".join(steps)))
 
+try:
+    results = points.read_points(check, len(CONDITIONS))
+except points.PointError as error:
+    raise SystemExit(f"trim bench: {error}")
+errors = points.output_errors_mv(results, trim.TARGET_V)
 for index, (vin, load, temp) in enumerate(CONDITIONS):
-    values = {}
-    for line in check.splitlines():
-        parts = line.split()
-        if len(parts) == 5 and parts[:2] == ["point", str(index)] and parts[3] == "=":
-            values[parts[2]] = float(parts[4])
-    if set(values) != {"drive", "vout"}:
-        raise SystemExit(f"trim bench: no result for {vin} V, {load * 1e3:g} mA, {temp} C")
-    if values["drive"] < 0.5:
+    if results[index]["drive"] < 0.5:
         raise SystemExit(f"trim bench: bias not running at {vin} V, {load * 1e3:g} mA, {temp} C")
-    error = 1000 * (values["vout"] - trim.TARGET_V)
-    print(f"trim bench: {vin} V, {load * 1e3:g} mA, {temp} C gives {error:+.2f} mV", flush=True)
-    print(f"trimmed_err_mv = {error:.4f}")
+    print(f"trim bench: {vin} V, {load * 1e3:g} mA, {temp} C gives {errors[index]:+.2f} mV", flush=True)
+    print(f"trimmed_err_mv = {errors[index]:.4f}")

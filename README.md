@@ -91,7 +91,7 @@ Run the unit tests and then the whole sign-off, as CI does:
 
 `make test` builds a venv under build/ for numpy, scipy and pytest. While you work on one bench, `signoff sim signoff/krias.toml BENCH --corner tt` prints its figures, and each run leaves its deck and log under build/signoff/.
 
-The whole sign-off of signoff/krias.toml took 4 min 43 s on 8 cores (about 190 ngspice runs, 120 of them in the 60 trim samples).
+On 8 cores the whole CI run (.ci/run: the venv, the unit tests and the sign-off) took 303 s, of which the sign-off of signoff/krias.toml took about 4 min 40 s. It starts about 190 ngspice runs, 120 of them in the 60 trim samples.
 
 ## Project layout
 

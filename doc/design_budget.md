@@ -36,7 +36,7 @@ The pass device carries the load and the 40 uA of the divider. gmp, rop and Cpg 
 | Phase margin, loop bench | 49.8 | 62.7 | 79.3 | 71.3 | 48.1 |
 | Inner-loop margin at FOLD, loop bench | 50.4 | 54.8 | 60.9 | 63.9 | 70.5 |
 
-Z1 sits above the no-load crossover, against the plan's rule of half of it, because a lower Z1 needs a larger Ck1, and N Ck1 already slews the pass gate too slowly for the load step. The no-load margin is 49.8 degrees at tt.
+Z1 sits above the no-load crossover, although the budget asks for at most half of it, because a lower Z1 needs a larger Ck1, and N Ck1 already slews the pass gate too slowly for the load step. The no-load margin is 49.8 degrees at tt.
 
 ## Non-dominant poles
 
