@@ -14,12 +14,11 @@ Renable_b enb 0 10k
 
 * sense the block supply
 Vblock vin vinblock 0
-Xdut vinblock 0 ena enb vref refss pb pbc nb nbc krias_bias
+Xdut vinblock 0 ena enb vref refss pb nb nbc krias_bias
 
 * load PB and read the reference through the copy
 Vref_sense vin lsource 0
-XMPL1 lcasc pb lsource vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPL2 ldiode pbc lcasc vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPL1 ldiode pb lsource vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNL3 ldiode ldiode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load NB
@@ -35,7 +34,7 @@ XMPK3 kdiode kdiode vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 
 
 .control
 set num_threads=1
-save v(pb) v(pbc) v(nb) v(nbc) v(refss) i(vref_sense) i(vsink_sense) i(vblock)
+save v(pb) v(nb) v(nbc) v(refss) i(vref_sense) i(vsink_sense) i(vblock)
 run
 
 * read every figure at the last point, tramp + 20 us
@@ -45,7 +44,6 @@ let isink = i(vsink_sense)[last] * 1e6
 let iblock = i(vblock)[last] * 1e6
 let refss_end = v(refss)[last]
 let pb_end = v(pb)[last]
-let pbc_end = v(pbc)[last]
 let nb_end = v(nb)[last]
 let nbc_end = v(nbc)[last]
 echo "iref_ua = $&iref"
@@ -53,7 +51,6 @@ echo "inb_ua = $&isink"
 echo "ivin_ua = $&iblock"
 echo "refss_v = $&refss_end"
 echo "pb_v = $&pb_end"
-echo "pbc_v = $&pbc_end"
 echo "nb_v = $&nb_end"
 echo "nbc_v = $&nbc_end"
 .endc

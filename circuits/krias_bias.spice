@@ -1,5 +1,5 @@
 * krias_bias
-.subckt krias_bias VIN VSS EN_A EN_B VREF REFSS PB PBC NB NBC
+.subckt krias_bias VIN VSS EN_A EN_B VREF REFSS PB NB NBC
 
 * beta multiplier core
 * The mirror and the NB diode have the line sizes, so PB and NB are the lines themselves.
@@ -23,14 +23,6 @@ XMNBC2 nbc2 NBC nbc1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd
 XMNBC3 nbc3 NBC nbc2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNBC4 NBC NBC nbc3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* PBC generator
-* A 0.2 uA NB copy against a weak 3 x 20 um PMOS diode keeps PBC within 60 mV of VSS.
-* A PMOS cascode with its bulk at VIN needs almost all of 1.65 V, and any PBC above VSS is lost margin.
-XMPBC PBC NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPBC1 pbc1 PBC VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPBC2 pbc2 PBC pbc1 VIN sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPBC3 PBC PBC pbc2 VIN sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
 * start-up
 * hold is NOR(NBC, EN_B) from small logic devices, as it drives only gates.
 * NBC only rises once the PB copy into its stack conducts, so hold stays high until the core runs,
@@ -46,7 +38,6 @@ XMSU PB hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58
 * disable clamps
 * small, as they only pull gate lines; L=0.5 for low leakage while enabled
 XMOFF1 PB EN_A VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOFF2 PBC EN_A VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOFF3 NB EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOFF4 NBC EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -65,7 +56,6 @@ XMSS2 REFSS hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 
 * line decoupling, 1 pF each
 XCPB PB VIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCPBC PBC VIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCNBC NBC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

@@ -21,10 +21,12 @@ schematic.
        grows with gmp by about 90 times from no load to 10 mA, so a zero low
        enough for the no-load margin leaves little loop gain at 10 kHz.
      - high
-     - The loop is treated as a proportional-integral controller with the zero
-       near 250 kHz, below the 210 kHz to 10.6 MHz crossover range, and the
-       minimum pass current is the 40 uA divider current. A load-tracking zero
-       was not taken because Mk1's DC current would then follow the load.
+     - The loop is treated as a proportional-integral controller. The zero
+       sits near 255 kHz against a crossover of 210 kHz at no load and 10.6 MHz
+       at 10 mA, and the minimum pass current is the 40 uA divider current. A
+       load-tracking zero was not taken because Mk1's DC current would then
+       follow the load. PSRR at 10 kHz is 43.4 dB at tt and 34.1 dB at ss_cold,
+       which stays pending.
      - ``loop`` at 0, 0.05, 0.5, 2 and 10 mA at all three corners; ``psrr`` at
        10 mA; doc/design_budget.md
    * - R2

@@ -60,8 +60,8 @@ Every figure below comes from `signoff run signoff/krias.toml` on this revision,
 | PSRR at 1 MHz, 10 mA (stretch) | at least 20 dB | 15.0 dB | ss_cold | missed |
 | Undershoot, 0.5 to 10 mA, 1 us edges | at most 250 mV | 490 mV | tt | pending |
 | Overshoot on release | at most 250 mV | 587 mV | ff_hot | pending |
-| Output after one-point trim | within 15 mV | -403 mV | ss_cold, sample 3 | pending |
-| Untrimmed output error, 3 sigma (stretch) | reported | 443 mV | tt | reported |
+| Output after one-point trim | within 15 mV | 119 mV | ff_hot, sample 5 | pending |
+| Untrimmed output error, 3 sigma (stretch) | reported | 241 mV | tt | reported |
 | Trim step, smallest and largest | 4.5 to 7.5 mV | 5.56 and 6.46 mV | ss_cold, ff_hot | met |
 | Trim span, code 0 to 15 | 80 to 100 mV | 89.5 mV | ss_cold | met |
 | Load regulation | at most 0.5 mV/mA | 0.010 mV/mA | ff_hot | met |
@@ -70,7 +70,7 @@ Every figure below comes from `signoff run signoff/krias.toml` on this revision,
 | Settling after a 10 us VIN ramp | at most 20 us | 18.8 us | ss_cold | met |
 | Output after 1 us, 10 us and 1 ms ramps | 1.14 to 1.26 V | 1.2099 V | ff_hot | met |
 | Bias current after a ramp | at least 0.5 uA | 1.44 uA | ss_cold | met |
-| Quiescent current, no load | at most 120 uA | 113.5 uA | tt | met |
+| Quiescent current, no load | at most 120 uA | 113.3 uA | tt | met |
 | Output noise, 100 Hz to 100 kHz (stretch) | at most 150 uV | 931 uV | ff_hot | missed |
 | Output with EN low (project row) | at most 50 mV | 0.0002 mV | ff_hot | met |
 | VIN current with EN low (project row) | at most 1 uA | 0.031 uA | ff_hot | met |

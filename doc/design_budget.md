@@ -67,5 +67,5 @@ The bench figure lies between the two estimates, as it should, since gmp grows d
 | Loop gain at 10 kHz, 10 mA: Kp gmp Rout Z1 / (2 pi 10 kHz) | 46 dB | |
 | PSRR at 10 kHz, 10 mA, psrr bench | | 43.4 dB (34.1 dB at ss_cold) |
 | Systematic offset at VOUT | under 5 mV | +4.3 mV (func bench) |
-| Quiescent current: bias 4.5, error amplifier 38, EAF 10, stage 2 24, divider 40 | 116.5 uA | 113.5 uA (iq bench) |
+| Quiescent current: bias 4.3, error amplifier 38, EAF 10, stage 2 24, divider 40 | 116.3 uA | 113.3 uA (iq bench) |
 | Output noise, 100 Hz to 100 kHz | 90 uV from the input stage | 870 uV (noise bench, not yet explained) |

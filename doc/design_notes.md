@@ -8,7 +8,7 @@ The first folded cascode used a pfet_01v8 mirror with pfet_01v8 cascodes. The re
 
 ## PMOS cascode bias below VSS
 
-A cascode gate for pfet_01v8 cascodes over pfet_01v8 sources would need VIN minus about 1.5 V, which is below VSS at 1.65 V and ss_cold. The error amplifier now makes its own PBC from a weak lvt diode, and its own NBC from a long NMOS diode, both fed from PB. The bias block's PBC line is no longer used by any block.
+A cascode gate for pfet_01v8 cascodes over pfet_01v8 sources would need VIN minus about 1.5 V, which is below VSS at 1.65 V and ss_cold. The error amplifier now makes its own PBC from a weak lvt diode, and its own NBC from a long NMOS diode, both fed from PB. The bias block's PBC line, which then served no block, was removed from it.
 
 ## Mk1 output conductance moved the offset with VIN
 
@@ -32,7 +32,7 @@ The sign-off runs use ngspice's HSPICE compatibility mode, in which trapezoidal 
 
 ## Bias block
 
-- The PMOS cascode of the bias block's PBC line needs 1.28 to 1.33 V at 1.65 V, so the source device keeps only 0.16 V over saturation at ss_cold. The diode was made weaker and the sink stronger.
+- A pfet_01v8 cascode over a pfet_01v8 source needs 1.28 to 1.33 V at 1.65 V, so a PBC line for it left the source device only 0.16 V over saturation at ss_cold. This is the same limit that moved the error amplifier to lvt cascodes, and the line has since been removed.
 - The NBC copy carried 0.44 uA instead of 0.25 uA at L = 4. It is L = 8 now.
 - A long device at W = 0.42 um stopped ngspice at ss with a negative pclm. Long devices use W = 0.5 um.
 - REFSS was released before the bias current reached 1 uA when the hold signal came from NB. Hold is now NOR(NBC, EN_B).
@@ -48,7 +48,7 @@ The sign-off runs use ngspice's HSPICE compatibility mode, in which trapezoidal 
 
 ## Untrimmed spread far beyond the trim range
 
-The trim bench over 20 mismatch samples at each corner found untrimmed errors from -408 to +111 mV (3 sigma about 440 mV at tt), so most parts cannot be trimmed. The folding sinks are not the cause, since their source resistors hold their share near 3 mV. The cause is the DC current of Mk1 (8 uA), which is a copy of Mk2 through a current mirror and is returned at FOLD by four NB sinks against Mk2's one. Any error of that copy enters FOLD as a current and is divided by gm1 = 16 uS. For the small Mk devices (1 um2 each, chosen for the pole at X) the copy error is several percent, which is tens of millivolts at FB.
+The trim bench over 20 mismatch samples at each corner found untrimmed errors from -131 to +163 mV (3 sigma 241 mV at tt) in the last sign-off run, and down to -408 mV in an earlier run whose device list, and so whose mismatch draws, differed. Many parts cannot be trimmed. The folding sinks are not the cause, since their source resistors hold their share near 3 mV. The cause is the DC current of Mk1 (8 uA), which is a copy of Mk2 through a current mirror and is returned at FOLD by four NB sinks against Mk2's one. Any error of that copy enters FOLD as a current and is divided by gm1 = 16 uS. For the small Mk devices (1 um2 each, chosen for the pole at X) the copy error is several percent, which is tens of millivolts at FB.
 
 Source degeneration of Mk1 and Mk2 helps less than it first seems. Kp = beta gm1 (Rk / N) fixes Rk / N, and the degeneration resistor is part of Rk, so the DC current of Mk1 is the degeneration drop divided by Rk / N. With heavy degeneration the error at VOUT tends to the threshold mismatch of the Mk pair divided by Kp, about 24 mV (1 sigma) for these devices at Kp = 0.25. Meeting the spread then needs Mk devices of about 6 um2 each, whose capacitance at X must be paid for with more current to keep the pole at X above the inner-loop crossover. This changes the current budget and goes with the next architecture review. The trim procedure rejects a part that it cannot correct, so the trim bench reports such parts at the nearest end code.
 
