@@ -69,7 +69,7 @@ Every figure below comes from `signoff run signoff/krias.toml` on this revision,
 | Output at code 1000b, 1 mA, corners | 1.155 to 1.245 V | 1.2099 V | ff_hot | met |
 | Settling after a 10 us VIN ramp | at most 20 us | 18.8 us | ss_cold | met |
 | Output after 1 us, 10 us and 1 ms ramps | 1.14 to 1.26 V | 1.2099 V | ff_hot | met |
-| Bias current after a ramp | at least 0.5 uA | 1.44 uA | ss_cold | met |
+| Bias current after a ramp | at least 0.5 uA | 1.46 uA | ss_cold | met |
 | Quiescent current, no load | at most 120 uA | 113.3 uA | tt | met |
 | Output noise, 100 Hz to 100 kHz (stretch) | at most 150 uV | 931 uV | ff_hot | missed |
 | Output with EN low (project row) | at most 50 mV | 0.0002 mV | ff_hot | met |
