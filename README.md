@@ -100,6 +100,6 @@ On 8 cores the whole CI run (.ci/run: the venv, the unit tests and the sign-off)
 | circuits/ | one SPICE file a block, and the top level |
 | benches/ | ngspice decks, one a bench, and the trim bench command |
 | krias/ | the trim procedure (Python) |
-| tests/ | pytest, tests/cases/ for inputs written here, tests/fixtures/ for files from elsewhere, tests/faults/ for planted bugs |
+| tests/ | pytest, with tests/cases/ for inputs written here and tests/faults/ for planted bugs |
 | signoff/ | krias.toml, the copied limits and the pending list |
 | doc/ | design budget, design review and design notes |
