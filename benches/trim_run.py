@@ -80,7 +80,7 @@ try:
 except trim.TrimError as error:
     print(f"trim bench: part rejected, {error}", flush=True)
     print("trim_rejected = 1")
-    code = 0 if vout_measured > trim.TARGET_V else trim.CODES - 1
+    code, _ = trim.nearest_code(vout_measured)
 print(f"trim bench: code {code}", flush=True)
 steps = []
 for index, (vin, load, temp) in enumerate(CONDITIONS):

@@ -27,12 +27,8 @@ def output_at(code, vout_measured, code_measured=DEFAULT_CODE):
     return vout_measured * bottom_measured / bottom
 
 
-def choose_code(vout_measured, code_measured=DEFAULT_CODE, target=TARGET_V):
-    """Code whose predicted output lies nearest the target.
-
-    A part whose nearest end code still misses the target by more than half a
-    step cannot be corrected by the trim, so it is rejected.
-    """
+def nearest_code(vout_measured, code_measured=DEFAULT_CODE, target=TARGET_V):
+    """Code whose predicted output lies nearest the target, with that error in volts."""
     if not 0 <= code_measured < CODES:
         raise TrimError(f"measured at code {code_measured}, outside 0 to {CODES - 1}")
     if not 0.5 * target < vout_measured < 1.5 * target:
@@ -40,14 +36,24 @@ def choose_code(vout_measured, code_measured=DEFAULT_CODE, target=TARGET_V):
 
     errors = [abs(output_at(code, vout_measured, code_measured) - target) for code in range(CODES)]
     best = min(range(CODES), key=errors.__getitem__)
+    return best, errors[best]
+
+
+def choose_code(vout_measured, code_measured=DEFAULT_CODE, target=TARGET_V):
+    """Code whose predicted output lies nearest the target.
+
+    A part whose nearest end code still misses the target by more than half a
+    step cannot be corrected by the trim, so it is rejected.
+    """
+    best, error = nearest_code(vout_measured, code_measured, target)
 
     # half of the local step at the chosen end
     neighbour = best + 1 if best < CODES - 1 else best - 1
     half_step = 0.5 * abs(output_at(neighbour, vout_measured, code_measured)
                           - output_at(best, vout_measured, code_measured))
-    if errors[best] > half_step:
+    if error > half_step:
         raise TrimError(f"output {vout_measured:.4f} V lies outside the trim range "
-                        f"(best code {best} leaves {1000 * errors[best]:.1f} mV)")
+                        f"(best code {best} leaves {1000 * error:.1f} mV)")
     return best
 
 

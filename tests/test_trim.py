@@ -40,6 +40,11 @@ def test_beyond_range_is_rejected(beyond):
         trim.choose_code(output_for(beyond))
 
 
+@pytest.mark.parametrize("beyond, end", [(17, 15), (-2, 0)])
+def test_nearest_code_of_a_rejected_part_is_its_end_code(beyond, end):
+    assert trim.nearest_code(output_for(beyond))[0] == end
+
+
 def test_read_measurement():
     assert trim.read_measurement("x = 1\nvout_v = 1.2043\n") == pytest.approx(1.2043)
 

@@ -68,4 +68,4 @@ The bench figure lies between the two estimates, as it should, since gmp grows d
 | PSRR at 10 kHz, 10 mA, psrr bench | | 43.4 dB (34.1 dB at ss_cold) |
 | Systematic offset at VOUT | under 5 mV | +4.3 mV (func bench) |
 | Quiescent current: bias 4.3, error amplifier 38, EAF 10, stage 2 24, divider 40 | 116.3 uA | 113.3 uA (iq bench) |
-| Output noise, 100 Hz to 100 kHz | 90 uV from the input stage | 870 uV (noise bench, not yet explained) |
+| Output noise, 100 Hz to 100 kHz | 90 uV from the input stage | 880 uV (noise bench), mostly EAF current noise at FOLD (design notes) |
