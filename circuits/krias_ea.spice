@@ -1,18 +1,18 @@
 * krias_ea folded-cascode error amplifier
 
-.subckt krias_ea VIN VSS INP INN OUT FOLD EN_B PB
+.subckt krias_ea VIN VSS INP INN OUT FOLD NREF EN_B PB
 
 * split tail, 8 uA a side
 * the sources stay apart so the degeneration resistor carries no DC current
 XMtl SL PB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMtr SR PB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* input pair, 20 um2 each for offset, wells on their sources
-XM1 FOLD INP SL SL sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2 FOLDR INN SR SR sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* input pair, W/L 100 near weak inversion, 25 um2 each for offset, wells on their sources
+XM1 FOLD INP SL SL sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=60.9 ps=71.05
+XM2 FOLDR INN SR SR sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=60.9 ps=71.05
 
-* degeneration, 2 x 43 kOhm, sets gm1 near 16 uS
-XRdeg SL SR VSS sky130_fd_pr__res_high_po w=0.69 l=180
+* degeneration, 2 x 12 kOhm, takes gm1 from 128 to about 50 uS
+XRdeg SL SR VSS sky130_fd_pr__res_high_po w=0.69 l=51
 
 * sink reference, 2 uA into a degenerated diode
 * the sinks drop 0.15 V on source resistors, which cuts their mismatch by about 2.7

@@ -1,44 +1,63 @@
 * krias_eaf enhanced active feedback
 
-.subckt krias_eaf VIN VSS PG FOLD N1 NB NBC
+.subckt krias_eaf VIN VSS PG FOLD N1 NREF NBC
 
-* Mk2 bias, 2 uA from the NB unit
+* Mk2 bias, 4 uA from the degenerated reference
+* 4 resistor units, as the 2 uA reference has 8, so both drop 0.15 V
 * cascoded so its drain sits near FOLD and ignores VIN
-XMkb DB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMkbc X NBC DB VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMkb DB NREF SKB VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRkb1 SKB RKB1 VSS sky130_fd_pr__res_high_po w=1 l=28
+XRkb2 RKB1 RKB2 VSS sky130_fd_pr__res_high_po w=1 l=28
+XRkb3 RKB2 RKB3 VSS sky130_fd_pr__res_high_po w=1 l=28
+XRkb4 RKB3 VSS VSS sky130_fd_pr__res_high_po w=1 l=28
+XMkbc X NBC DB VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Mk2 diode with its lvt self-cascode, short L for a high pole at X
-* the cascodes hold Mk2 and Mk1 at the same VSD, so the copy ratio holds over VIN
-XMk2 D2 X VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mk2 diode, 10 um2 for a small copy error at gm/I near 14
+* the lvt self-cascodes hold Mk2 and Mk1 at the same VSD, so the copy ratio holds over VIN
+XMk2 D2 X VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMk2c X X D2 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Mk1, N = 4 copies of Mk2 and its cascode, injects into the folding node
-XMk1a D1 X VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk1b D1 X VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk1c D1 X VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk1d D1 X VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mk1, N = 2 copies of Mk2 and its cascode, injects into the folding node
+XMk1a D1 X VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMk1b D1 X VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMk1ca FOLD X D1 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMk1cb FOLD X D1 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk1cc FOLD X D1 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMk1cd FOLD X D1 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* return Mk1 DC current at FOLD, 4 x the Mk2 bias
-XMret1 FOLD NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMret2 FOLD NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMret3 FOLD NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMret4 FOLD NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* return of Mk1 DC current at FOLD, two copies of the Mk2 bias sink
+* copies rather than one w=4 device, whose model bin sinks 3% more
+XMreta FOLD NREF SRETA VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRreta1 SRETA RRETA1 VSS sky130_fd_pr__res_high_po w=1 l=28
+XRreta2 RRETA1 RRETA2 VSS sky130_fd_pr__res_high_po w=1 l=28
+XRreta3 RRETA2 RRETA3 VSS sky130_fd_pr__res_high_po w=1 l=28
+XRreta4 RRETA3 VSS VSS sky130_fd_pr__res_high_po w=1 l=28
+XMretb FOLD NREF SRETB VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRretb1 SRETB RRETB1 VSS sky130_fd_pr__res_high_po w=1 l=28
+XRretb2 RRETB1 RRETB2 VSS sky130_fd_pr__res_high_po w=1 l=28
+XRretb3 RRETB2 RRETB3 VSS sky130_fd_pr__res_high_po w=1 l=28
+XRretb4 RRETB3 VSS VSS sky130_fd_pr__res_high_po w=1 l=28
 
-* Ck1 and Rk1 from the pass gate into X
-* the bottom plate goes on PG, which already carries the pass gate capacitance
-* Ck1 5 pF and Rk = Rk1 + 1/gmk2 = 124 kOhm put Z1 near 255 kHz
-* Rk / N = 31 kOhm gives Kp = 0.25 with gm1 = 16 uS
-XCk1 K PG sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XRk1 K X VSS sky130_fd_pr__res_high_po w=0.35 l=90
+* Rk1 from the pass gate to K, Ck1 from K into X
+* Ck1 3.6 pF sets Ki = beta gm1 / (N Ck1) near 3 per us with gm1 = 46 uS
+* Rk = Rk1 + 1/gmk2 = 78 + 18 kOhm gives Kp near 1.1 at no load
+XRk1 PG K VSS sky130_fd_pr__res_high_po w=0.35 l=82
+XCk1 X K sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
-* damping leg on n1, 28 kOhm and 6.4 pF
-* n1 must look resistive at the inner crossover (about 20 MHz) and its own pole
-* 1/(Rt Cn1) must stay above it, which bounds Rt from both sides
-XRt N1 T VSS sky130_fd_pr__res_high_po w=0.35 l=30
+* load-tracking shunt across Rk1
+* a 1/108 sense copy of the pass device drives SNS through 500 kOhm, so SNS nears
+* VIN from about 0.5 mA. The shunt, W/L 1, then leaves about 8 kOhm across Rk1 at
+* 10 mA, which holds Kp near 0.25 there and the inner loop under 30 MHz.
+* Its channel carries no DC current, so Mk1 DC current into FOLD does not follow the load.
+XMsense SNS PG VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XRsense SNS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500
+XMshunt PG SNS K VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* damping leg on n1, 20 kOhm and 6.4 pF
+* 20 rather than 28 kOhm lowers the inner crossover at heavy load to keep its margin
+XRt N1 T VSS sky130_fd_pr__res_high_po w=0.35 l=21
 XCt T VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=40
+
+* estimated wire loads, Ck1 bottom plate on K
+Cw_k K VSS 60f
+Cw_x X VSS 10f
 
 .ends krias_eaf
