@@ -104,6 +104,12 @@ if gmworst lt 1000
   echo "gm_db = $&gmworst"
 end
 
+* write the controller, VOUT to pg, for loop_post.py
+* pg over VOUT alone is only the inverse of the pass stage, so the path is taken
+* from the voltage run as pg/INN times FB/VOUT, because only there INN and FB differ
+let controller = ac1.v(pg) / ac1.v(inn) * ac1.v(fb) / ac1.v(vout)
+wrdata controller.txt controller
+
 * inner loop alone, the same two runs at FOLD of copy B
 alter vfold ac = 1
 ac dec 40 10 2e9

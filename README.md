@@ -99,7 +99,7 @@ On 8 cores the whole CI run (.ci/run: the venv, the unit tests and the sign-off)
 | --- | --- |
 | circuits/ | one SPICE file a block, and the top level |
 | benches/ | ngspice decks, one a bench, and the trim bench command |
-| krias/ | the trim procedure (Python) |
+| krias/ | the trim procedure and the loop controller fit (Python) |
 | tests/ | pytest, with tests/cases/ for inputs written here and tests/faults/ for planted bugs |
 | signoff/ | krias.toml, the copied limits and the pending list |
 | doc/ | design budget, design review and design notes |

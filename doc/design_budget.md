@@ -15,6 +15,7 @@ The loop is budgeted as a proportional-integral controller of the pass gate. Abo
 | N, Mk1 over Mk2 | 4 | netlist |
 | Ck1 | 5.03 pF | kit model |
 | Kp = beta gm1 Rk / N | 0.25 | hand |
+| Ki = beta gm1 / (N Ck1) | 0.405 /us | hand |
 | Z1 = 1 / (Ck1 Rk) | 255 kHz | hand |
 | gm2 (stage 2, 24 uA) | 234 uS | operating point |
 | Rt, Ct (damping leg on n1) | 28 kOhm, 6.4 pF | netlist |
@@ -24,12 +25,16 @@ The loop is budgeted as a proportional-integral controller of the pass gate. Abo
 
 The pass device carries the load and the 40 uA of the divider. gmp, rop and Cpg are the operating-point figures of the pass device, and Rout is rop in parallel with the 30 kOhm divider. The hand crossover solves |Kp (1 + Z1/s) gmp Zout| = 1 with Zout = Rout / (1 + s Rout Cout).
 
+The loop bench prints Kp and Ki (kp, ki_per_us) from the controller C = Kp + Ki/(jw), taken from VOUT to the pass gate in the voltage-injection run. They are the real part and -w times the imaginary part of C, read where both are flat (about 10 kHz to 300 kHz at tt). Both are positive when the pass gate rises with VOUT, which is the polarity that the PMOS pass device needs, and the bench run fails if no such band is found.
+
 | Load | 0 | 0.05 mA | 0.5 mA | 2 mA | 10 mA |
 | --- | --- | --- | --- | --- | --- |
 | gmp | 0.68 mS | 1.51 mS | 8.42 mS | 24.0 mS | 60.1 mS |
 | rop | 80 kOhm | 37 kOhm | 7.0 kOhm | 2.2 kOhm | 0.52 kOhm |
 | Pass gate capacitance Cgg | 1.30 pF | 1.44 pF | 1.75 pF | 1.97 pF | 2.21 pF |
 | Output pole 1 / (2 pi Rout Cout) | 36 kHz | 48 kHz | 140 kHz | 390 kHz | 1.5 MHz |
+| Kp, loop bench | 0.257 | 0.257 | 0.255 | 0.255 | 0.255 |
+| Ki, loop bench | 0.40 /us | 0.40 /us | 0.40 /us | 0.40 /us | 0.40 /us |
 | Crossover, hand | 213 kHz | 369 kHz | 1.71 MHz | 4.8 MHz | 12.1 MHz |
 | Crossover, loop bench | 212 kHz | 376 kHz | 1.78 MHz | 4.74 MHz | 10.6 MHz |
 | Z1 over the crossover | 1.2 | 0.69 | 0.15 | 0.05 | 0.02 |
