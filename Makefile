@@ -4,8 +4,13 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/krias.toml
 BENCHES := loop psrr ripple loadstep dc func trimsweep startup biasstart iq noise trim
+JOBS ?= 2
+CROSSINGS := crossings/krias_crossings.toml
+CROSSING_CORNERS := ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs
+CROSSING_BENCHES := biasstart loop passblock trimsweep func dc
+CROSSING_RUNS := build/crossings
 
-.PHONY: all netlists typical test unit signoff clean
+.PHONY: all netlists typical crossings test unit signoff clean
 
 all: netlists typical
 
@@ -21,6 +26,25 @@ typical: netlists
 		echo "== $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
+
+# the shortest bench of each block at the crossings, outside CI
+# A run that misses a row or fails ends signoff sim with 1, which the page
+# records, so only a higher status stops the target.
+crossings: netlists
+	@mkdir -p $(CROSSING_RUNS)
+	@for bench in $(CROSSING_BENCHES); do \
+		start=$$(date +%s); \
+		command="signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j $(JOBS) --out $(CROSSING_RUNS)/$$bench"; \
+		echo "== $$bench at the crossings"; \
+		echo "\$$ $$command" > $(CROSSING_RUNS)/$$bench.log; \
+		$$command >> $(CROSSING_RUNS)/$$bench.log 2>&1; \
+		status=$$?; \
+		tail -n +2 $(CROSSING_RUNS)/$$bench.log; \
+		echo "== $$bench took $$(( $$(date +%s) - start )) s, status $$status"; \
+		[ $$status -le 1 ] || exit $$status; \
+	done
+	$(PYTHON) crossings/write_crossings.py $(CROSSINGS) $(CROSSING_RUNS) doc/crossings.md \
+		--revision "$$(git describe --always --dirty)"
 
 # unit tests, then the whole sign-off
 test: unit signoff

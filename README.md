@@ -91,6 +91,12 @@ Run the unit tests and then the whole sign-off, as CI does:
 
 `make test` builds a venv under build/ for numpy, scipy and pytest. While you work on one bench, `signoff sim signoff/krias.toml BENCH --corner tt` prints its figures, and each run leaves its deck and log under build/signoff/.
 
+The sign-off corners pair the slow process with the cold end and the fast process with the hot end. To check the crossings that the specification's ranges also allow, run:
+
+    make crossings
+
+It runs biasstart, loop, passblock, trimsweep, func and dc once at each crossing of crossings/krias_crossings.toml, with `JOBS` cores (2 by default) for each `signoff sim`. The logs stay under build/crossings/, and crossings/write_crossings.py writes the figures to doc/crossings.md. It is not part of CI or of `make test`, and it took about 3.5 min on 2 cores.
+
 On 8 cores the whole CI run (.ci/run: the venv, the unit tests and the sign-off) took 303 s, of which the sign-off of signoff/krias.toml took about 4 min 40 s. It starts about 190 ngspice runs, 120 of them in the 60 trim samples.
 
 ## Project layout
@@ -102,4 +108,5 @@ On 8 cores the whole CI run (.ci/run: the venv, the unit tests and the sign-off)
 | krias/ | the trim procedure (Python) |
 | tests/ | pytest, with tests/cases/ for inputs written here and tests/faults/ for planted bugs |
 | signoff/ | krias.toml, the copied limits and the pending list |
-| doc/ | design budget, design review and design notes |
+| crossings/ | the crossings configuration and the script that writes doc/crossings.md |
+| doc/ | design budget, design review, design notes and the crossings page |
