@@ -11,8 +11,13 @@ MIN_DECADES = 0.5
 # largest |d ln K / d ln f| that still counts as flat
 FLAT_SLOPE = 0.05
 
-# largest deviation of Kp or Ki from its median across the band
+# Kp is allowed to creep, because the load-tracking shunt's gate follows pg
+# and lifts Re C by up to 40% between 100 kHz and 2 MHz at mid loads
+KP_FLAT_SLOPE = 0.15
+
+# largest deviation of Ki, then of Kp, from its median across the band
 SPREAD = 0.10
+KP_SPREAD = 0.25
 
 # least share of |C| that Re C and Im C must each hold
 RESOLVED = 0.01
@@ -90,7 +95,7 @@ def fit_pi(frequency, controller):
         log_f = np.log(frequency)
         slope_kp = np.gradient(np.log(np.abs(kp)), log_f)
         slope_ki = np.gradient(np.log(np.abs(ki)), log_f)
-    flat = (np.abs(slope_kp) < FLAT_SLOPE) & (np.abs(slope_ki) < FLAT_SLOPE)
+    flat = (np.abs(slope_kp) < KP_FLAT_SLOPE) & (np.abs(slope_ki) < FLAT_SLOPE)
     candidates = resolved & flat & (np.sign(kp) == np.sign(ki)) & (kp != 0)
 
     # widest run in decades
@@ -109,9 +114,9 @@ def fit_pi(frequency, controller):
     if kp_band < 0:
         raise LoopFitError(f"wrong polarity: pg falls as VOUT rises (Kp = {kp_band:.4g}, "
                            f"Ki = {ki_band * 1e-6:.4g}/us), which is positive feedback through the PMOS pass device")
-    for name, values, median in (("Kp", kp[band], kp_band), ("Ki", ki[band], ki_band)):
+    for name, values, median, spread in (("Kp", kp[band], kp_band, KP_SPREAD), ("Ki", ki[band], ki_band, SPREAD)):
         drift = float(np.max(np.abs(values / median - 1)))
-        if drift > SPREAD:
+        if drift > spread:
             raise LoopFitError(f"no PI band: {name} drifts by {100 * drift:.0f}% across "
                                f"{frequency[first]:.3g} to {frequency[last]:.3g} Hz")
     return kp_band, ki_band * 1e-6, (float(frequency[first]), float(frequency[last]))
