@@ -37,19 +37,21 @@ XRretb3 RRETB2 RRETB3 VSS sky130_fd_pr__res_high_po w=1 l=28
 XRretb4 RRETB3 VSS VSS sky130_fd_pr__res_high_po w=1 l=28
 
 * Rk1 from the pass gate to K, Ck1 from K into X
-* Ck1 3.6 pF sets Ki = beta gm1 / (N Ck1) near 3 per us with gm1 = 46 uS
-* Rk = Rk1 + 1/gmk2 = 78 + 18 kOhm gives Kp near 1.1 at no load
-XRk1 PG K VSS sky130_fd_pr__res_high_po w=0.35 l=82
+* Ck1 3.6 pF sets Ki = beta gm1 / (N Ck1) near 3 per us with gm1 = 45 uS
+* Rk = Rk1 + 1/gmk2 = 110 + 18 kOhm gives Kp near 1.3 at no load, which keeps
+* Z1 near 0.4 of the no-load crossover
+XRk1 PG K VSS sky130_fd_pr__res_high_po w=0.35 l=110
 XCk1 X K sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * load-tracking shunt across Rk1
-* a 1/108 sense copy of the pass device drives SNS through 500 kOhm, so SNS nears
-* VIN from about 0.5 mA. The shunt, W/L 1, then leaves about 8 kOhm across Rk1 at
-* 10 mA, which holds Kp near 0.25 there and the inner loop under 30 MHz.
+* a 1/108 sense copy of the pass device drives SNS through 600 kOhm, so SNS nears
+* VIN from about 0.5 mA. The shunt, W/L 1.25, then leaves 5 to 12 kOhm across Rk1
+* at 10 mA over the corners. A wider shunt costs undershoot at ss_cold, a narrower
+* one the 10 mA margin at ff_hot, where body effect at a high pg weakens it.
 * Its channel carries no DC current, so Mk1 DC current into FOLD does not follow the load.
 XMsense SNS PG VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XRsense SNS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500
-XMshunt PG SNS K VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRsense SNS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=600
+XMshunt PG SNS K VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * damping leg on n1, 20 kOhm and 6.4 pF
 * 20 rather than 28 kOhm lowers the inner crossover at heavy load to keep its margin

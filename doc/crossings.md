@@ -13,14 +13,14 @@ The sign-off corners pair the slow process with the cold end at 1.65 V and the f
 | sf | sf | 1.8 V | 27 C | typical |
 | fs | fs | 1.8 V | 27 C | typical |
 
-Every figure on this page was simulated on the schematic (no layout is extracted) by `make crossings` on revision 4183bcc, with the configuration krias_crossings. The command of each bench is given with its table, and its decks and logs are left under build/crossings/.
+Every figure on this page was simulated on the schematic (no layout is extracted) by `make crossings` on revision 8d324b7-dirty, with the configuration krias_crossings. The command of each bench is given with its table, and its decks and logs are left under build/crossings/.
 
 ## Summary
 
 | Bench | Runs | Failed runs | Rows not met |
 |---|---|---|---|
 | biasstart | 6 | none | none |
-| loop | 12 | none | phase_margin |
+| loop | 12 | none | none |
 | passblock | 6 | none | fb_resistance, fb_capacitance |
 | trimsweep | 6 | none | none |
 | func | 6 | none | none |
@@ -51,25 +51,25 @@ Command: `signoff sim crossings/krias_crossings.toml loop --corner ss_hot,ff_hot
 
 | Crossing | Point | Result | pm_deg | fc_hz | gm_db | inner_pm_deg |
 |---|---|---|---|---|---|---|
-| ss_hot | iload=0 | ran | 50.001 | 1.6808e+05 | 45.812 | 51.339 |
-| ss_hot | iload=0.01 | ran | 58.05 | 8.4282e+06 | 8.9706 | 71.638 |
-| ff_hot_lowvin | iload=0 | ran | 50.498 | 2.6641e+05 | 42.029 | 47.648 |
-| ff_hot_lowvin | iload=0.01 | ran | 53.948 | 1.124e+07 | 7.6304 | 69.767 |
-| ss_cold_lowrc | iload=0 | ran | 54.429 | 3.7633e+05 | 41.013 | 56.322 |
-| ss_cold_lowrc | iload=0.01 | ran | 44.188 | 1.415e+07 | 8.0943 | 74.093 |
-| ff_hot_highrc | iload=0 | ran | 50.571 | 1.5868e+05 | 44.766 | 48.373 |
-| ff_hot_highrc | iload=0.01 | ran | 47.543 | 8.9277e+06 | 7.6997 | 69.364 |
-| sf | iload=0 | ran | 50.914 | 2.2415e+05 | 44.37 | 52.285 |
-| sf | iload=0.01 | ran | 49.792 | 1.0611e+07 | 8.4995 | 71.711 |
-| fs | iload=0 | ran | 49.71 | 2.1161e+05 | 43.455 | 50.468 |
-| fs | iload=0.01 | ran | 46.378 | 1.0611e+07 | 7.3106 | 70.785 |
+| ss_hot | iload=0 | ran | 55.271 | 5.316e+05 | 33.211 | 69.009 |
+| ss_hot | iload=0.01 | ran | 61.438 | 1.0017e+07 | 7.8194 | 62.576 |
+| ff_hot_lowvin | iload=0 | ran | 56.127 | 8.9251e+05 | 29.425 | 66.519 |
+| ff_hot_lowvin | iload=0.01 | ran | 55.635 | 1.415e+07 | 5.8865 | 62.175 |
+| ss_cold_lowrc | iload=0 | ran | 56.774 | 1.1236e+06 | 29.467 | 70.854 |
+| ss_cold_lowrc | iload=0.01 | ran | 60.546 | 1.2611e+07 | 8.6477 | 65.329 |
+| ff_hot_highrc | iload=0 | ran | 56.874 | 5.316e+05 | 32.34 | 66.865 |
+| ff_hot_highrc | iload=0.01 | ran | 51.563 | 1.124e+07 | 5.7355 | 61.706 |
+| sf | iload=0 | ran | 55.992 | 7.0893e+05 | 31.818 | 68.538 |
+| sf | iload=0.01 | ran | 58.346 | 1.1906e+07 | 7.75 | 60.085 |
+| fs | iload=0 | ran | 55.63 | 7.0893e+05 | 31.565 | 68.537 |
+| fs | iload=0.01 | ran | 53.91 | 1.2611e+07 | 6.149 | 59.48 |
 
 These rows were judged by signoff on the runs above:
 
 | Row | Verdict | Detail |
 |---|---|---|
-| phase_margin | missed on the schematic | 44.1879 deg (at least 45) at ss_cold_lowrc iload=0.01; 12 values from 44.188 to 58.05, 1 outside |
-| inner_loop_margin | met on the schematic | 47.6478 deg (at least 45) at ff_hot_lowvin iload=0; 12 values from 47.648 to 74.093 |
+| phase_margin | met on the schematic | 51.5631 deg (at least 45) at ff_hot_highrc iload=0.01; 12 values from 51.563 to 61.438 |
+| inner_loop_margin | met on the schematic | 59.4803 deg (at least 45) at fs iload=0.01; 12 values from 59.48 to 70.854 |
 
 ## passblock
 
@@ -97,20 +97,20 @@ Command: `signoff sim crossings/krias_crossings.toml trimsweep --corner ss_hot,f
 
 | Crossing | Result | vout_default_v | step_min_mv | step_max_mv | span_mv |
 |---|---|---|---|---|---|
-| ss_hot | ran | 1.2077 | 5.61 | 6.4512 | 90.254 |
-| ff_hot_lowvin | ran | 1.208 | 5.6114 | 6.4528 | 90.278 |
-| ss_cold_lowrc | ran | 1.2006 | 5.5769 | 6.4131 | 89.721 |
-| ff_hot_highrc | ran | 1.2066 | 5.6045 | 6.4448 | 90.166 |
-| sf | ran | 1.2039 | 5.5921 | 6.4305 | 89.966 |
-| fs | ran | 1.2061 | 5.6022 | 6.4422 | 90.129 |
+| ss_hot | ran | 1.2048 | 5.5962 | 6.4353 | 90.033 |
+| ff_hot_lowvin | ran | 1.2048 | 5.5965 | 6.4356 | 90.036 |
+| ss_cold_lowrc | ran | 1.2007 | 5.5775 | 6.4138 | 89.731 |
+| ff_hot_highrc | ran | 1.2045 | 5.5948 | 6.4337 | 90.01 |
+| sf | ran | 1.2034 | 5.5899 | 6.428 | 89.93 |
+| fs | ran | 1.2033 | 5.5893 | 6.4273 | 89.921 |
 
 These rows were judged by signoff on the runs above:
 
 | Row | Verdict | Detail |
 |---|---|---|
-| trim_step_min | met on the schematic | 5.57686 mV (at least 4.5) at ss_cold_lowrc; 6 values from 5.5769 to 5.6114 |
-| trim_step_max | met on the schematic | 6.45281 mV (at most 7.5) at ff_hot_lowvin; 6 values from 6.4131 to 6.4528 |
-| trim_span | met on the schematic | 89.7211 mV (at least 80, at most 100) at ss_cold_lowrc; 6 values from 89.721 to 90.278 |
+| trim_step_min | met on the schematic | 5.57747 mV (at least 4.5) at ss_cold_lowrc; 6 values from 5.5775 to 5.5965 |
+| trim_step_max | met on the schematic | 6.43558 mV (at most 7.5) at ff_hot_lowvin; 6 values from 6.4138 to 6.4356 |
+| trim_span | met on the schematic | 89.7309 mV (at least 80, at most 100) at ss_cold_lowrc; 6 values from 89.731 to 90.036 |
 
 ## func
 
@@ -118,12 +118,12 @@ Command: `signoff sim crossings/krias_crossings.toml func --corner ss_hot,ff_hot
 
 | Crossing | Result | voff | ioff | off_mv | off_ua | vdefault | vout_v | vtop | vback | code_move_mv | code_return_mv | voff_end | ioff_end |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | ran | 1.4104e-07 | -3.7746e-10 | 0.00014104, 9.8718e-05 | 0.00037747, 0.039694 | 1.2077 | 1.2077 | 1.2515 | 1.2077 | 43.803 | 0 | 9.8718e-08 | -3.9694e-08 |
-| ff_hot_lowvin | ran | 1.352e-07 | -2.1997e-09 | 0.0001352, 0.00011366 | 0.0021997, 0.029832 | 1.208 | 1.208 | 1.2519 | 1.208 | 43.814 | 0 | 1.1366e-07 | -2.9832e-08 |
-| ss_cold_lowrc | ran | 7.9207e-08 | -2.01e-10 | 7.9207e-05, 5.8499e-05 | 0.000201, 0.018438 | 1.2006 | 1.2006 | 1.2441 | 1.2006 | 43.544 | 0 | 5.8499e-08 | -1.8438e-08 |
-| ff_hot_highrc | ran | 1.9385e-07 | -2.5066e-09 | 0.00019385, 0.00017826 | 0.0025066, 0.037443 | 1.2065 | 1.2065 | 1.2503 | 1.2065 | 43.76 | 0 | 1.7826e-07 | -3.7443e-08 |
-| sf | ran | 1.1187e-07 | -2.693e-10 | 0.00011187, 7.2085e-05 | 0.0002693, 0.020727 | 1.2039 | 1.2039 | 1.2475 | 1.2039 | 43.663 | 0 | 7.2085e-08 | -2.0727e-08 |
-| fs | ran | 1.0735e-07 | -5.8888e-10 | 0.00010735, 9.2935e-05 | 0.00058888, 0.032348 | 1.206 | 1.2061 | 1.2498 | 1.206 | 43.742 | 0 | 9.2935e-08 | -3.2348e-08 |
+| ss_hot | ran | 1.746e-07 | -4.155e-10 | 0.0001746, 0.00011 | 0.0004155, 0.057724 | 1.2048 | 1.2048 | 1.2485 | 1.2048 | 43.696 | 0 | 1.1e-07 | -5.7724e-08 |
+| ff_hot_lowvin | ran | 1.5536e-07 | -2.2342e-09 | 0.00015536, 0.0001171 | 0.0022342, 0.060231 | 1.2048 | 1.2048 | 1.2485 | 1.2048 | 43.697 | 0 | 1.171e-07 | -6.0231e-08 |
+| ss_cold_lowrc | ran | 7.9e-08 | -2.0321e-10 | 7.9e-05, 6.003e-05 | 0.00020321, 0.024562 | 1.2007 | 1.2007 | 1.2443 | 1.2007 | 43.549 | 0 | 6.003e-08 | -2.4562e-08 |
+| ff_hot_highrc | ran | 2.1393e-07 | -2.5424e-09 | 0.00021393, 0.00018198 | 0.0025424, 0.079182 | 1.2045 | 1.2045 | 1.2481 | 1.2045 | 43.685 | 0 | 1.8198e-07 | -7.9182e-08 |
+| sf | ran | 1.1153e-07 | -2.7578e-10 | 0.00011153, 7.1764e-05 | 0.00027578, 0.027511 | 1.2034 | 1.2034 | 1.247 | 1.2034 | 43.646 | 0 | 7.1765e-08 | -2.7511e-08 |
+| fs | ran | 1.0651e-07 | -6.024e-10 | 0.00010651, 9.3453e-05 | 0.0006024, 0.067558 | 1.2033 | 1.2033 | 1.2469 | 1.2033 | 43.642 | 0 | 9.3453e-08 | -6.7557e-08 |
 
 A figure that the deck prints more than once shows every value in print order.
 
@@ -131,9 +131,9 @@ These rows were judged by signoff on the runs above:
 
 | Row | Verdict | Detail |
 |---|---|---|
-| regulation_corners | met on the schematic | 1.20804 V (at least 1.155, at most 1.245) at ff_hot_lowvin; 6 values from 1.2006 to 1.208 |
-| disabled_output | met on the schematic | 0.000193847 mV (at most 50) at ff_hot_highrc; 12 values from 5.8499e-05 to 0.00019385 |
-| disabled_current | met on the schematic | 0.0396942 uA (at most 1) at ss_hot; 12 values from 0.000201 to 0.039694 |
+| regulation_corners | met on the schematic | 1.20481 V (at least 1.155, at most 1.245) at ff_hot_lowvin; 6 values from 1.2007 to 1.2048 |
+| disabled_output | met on the schematic | 0.000213932 mV (at most 50) at ff_hot_highrc; 12 values from 6.003e-05 to 0.00021393 |
+| disabled_current | met on the schematic | 0.0791815 uA (at most 1) at ff_hot_highrc; 12 values from 0.00020321 to 0.079182 |
 
 ## dc
 
@@ -141,15 +141,15 @@ Command: `signoff sim crossings/krias_crossings.toml dc --corner ss_hot,ff_hot_l
 
 | Crossing | Result | vout_noload_v | vout_full_v | loadreg_mv_ma |
 |---|---|---|---|---|
-| ss_hot | ran | 1.2078 | 1.2077 | 0.0094207 |
-| ff_hot_lowvin | ran | 1.2081 | 1.208 | 0.014314 |
-| ss_cold_lowrc | ran | 1.2006 | 1.2005 | 0.0074391 |
-| ff_hot_highrc | ran | 1.2066 | 1.2065 | 0.0083911 |
-| sf | ran | 1.2039 | 1.2038 | 0.0066137 |
-| fs | ran | 1.2061 | 1.206 | 0.0070579 |
+| ss_hot | ran | 1.2048 | 1.2047 | 0.0046211 |
+| ff_hot_lowvin | ran | 1.2048 | 1.2048 | 0.0072294 |
+| ss_cold_lowrc | ran | 1.2007 | 1.2007 | 0.0032517 |
+| ff_hot_highrc | ran | 1.2045 | 1.2044 | 0.0038636 |
+| sf | ran | 1.2034 | 1.2034 | 0.0028896 |
+| fs | ran | 1.2033 | 1.2032 | 0.0030669 |
 
 These rows were judged by signoff on the runs above:
 
 | Row | Verdict | Detail |
 |---|---|---|
-| load_regulation | met on the schematic | 0.0143136 mV/mA (at most 0.5) at ff_hot_lowvin; 6 values from 0.0066137 to 0.014314 |
+| load_regulation | met on the schematic | 0.00722937 mV/mA (at most 0.5) at ff_hot_lowvin; 6 values from 0.0028896 to 0.0072294 |
