@@ -48,10 +48,34 @@ The sign-off runs use ngspice's HSPICE compatibility mode, in which trapezoidal 
 
 ## Untrimmed spread far beyond the trim range
 
-The trim bench over 20 mismatch samples at each corner found untrimmed errors from -131 to +163 mV (3 sigma 241 mV at tt) in the last sign-off run, and down to -408 mV in an earlier run whose device list, and so whose mismatch draws, differed. Many parts cannot be trimmed. The folding sinks are not the cause, since their source resistors hold their share near 3 mV. The cause is the DC current of Mk1 (8 uA), which is a copy of Mk2 through a current mirror and is returned at FOLD by four NB sinks against Mk2's one. Any error of that copy enters FOLD as a current and is divided by gm1 = 16 uS. For the small Mk devices (1 um2 each, chosen for the pole at X) the copy error is several percent, which is tens of millivolts at FB.
+The first cut's trim bench found untrimmed errors from -131 to +163 mV over 20 mismatch samples at each corner (3 sigma 241 mV at tt), so many parts could not be trimmed. The cause was the DC current of Mk1 (8 uA), a copy of Mk2 through 1 um2 devices, returned at FOLD and divided by beta gm1 = 8 uS. Degenerating Mk1 and Mk2 helps less than it seems, because the degeneration resistor is part of Rk, and the error at VOUT tends to the Mk threshold mismatch over Kp.
 
-Source degeneration of Mk1 and Mk2 helps less than it first seems. Kp = beta gm1 (Rk / N) fixes Rk / N, and the degeneration resistor is part of Rk, so the DC current of Mk1 is the degeneration drop divided by Rk / N. With heavy degeneration the error at VOUT tends to the threshold mismatch of the Mk pair divided by Kp, about 24 mV (1 sigma) for these devices at Kp = 0.25. Meeting the spread then needs Mk devices of about 6 um2 each, whose capacitance at X must be paid for with more current to keep the pole at X above the inner-loop crossover. This changes the current budget and goes with the next architecture review. The trim procedure rejects a part that it cannot correct, so the trim bench reports such parts at the nearest end code.
+The fix went with the load-tracking EAF. N is 2, each Mk device is 10 um2 (W = 10 um, L = 1 um) at about 4 uA, gm1 is 45 uS, and the return sinks are degenerated copies of the Mk2 bias sink. The trim bench now gives untrimmed errors from -31 to +17 mV at tt, -32 to +16 mV at ss_cold and -29 to +17 mV at ff_hot, every sample inside the trim range.
 
 ## Output noise
 
-The noise bench reads about 880 uV (100 Hz to 100 kHz) at tt. The noise contributions from the same run name the EAF first: the Mk2 bias sink (650 uV, mostly flicker), Mk2 (340 uV), each return sink (170 uV) and the folding sinks (145 uV). Every current noise at FOLD is divided by gm1 = 16 uS, the same mechanism as the offset above, so it is fixed together with it.
+The first cut read about 880 uV (100 Hz to 100 kHz) at tt, mostly EAF current noise at FOLD divided by gm1 = 16 uS. With gm1 at 45 uS and larger Mk devices the noise bench reads 132 to 140 uV at the three corners, inside the 150 uV stretch limit.
+
+## Inner loop lost its margin under a strong shunt
+
+The first load-tracking EAF shunted Rk1 with an nfet of W/L 8 (W = 4 um, L = 0.5 um). It left about 1 kOhm across Rk1 at 10 mA, so Rk fell to about 1/gmk2 and the inner-loop crossover rose from 13 MHz at no load to 38 MHz at 0.5 mA, where the margin at FOLD was 25 degrees (31 at 2 mA, 38 at 10 mA). The shunt is now W/L 1.25 (5 to 12 kOhm at 10 mA over the corners), and the damping resistor Rt fell from 28 to 20 kOhm, which lowers the inner crossover to about 21 MHz at 10 mA. The inner margin is now at least 54 degrees at every load and corner.
+
+## Return sink in another model bin
+
+The first return sink at FOLD was one nfet of W = 4 um, sized as two Mk2 bias sinks (W = 2 um). Its model bin sinks 3% more current at the same gate and source voltages, so 0.25 uA more left FOLD than Mk1 supplied. That is 13 mV at VOUT, and the output at code 1000b rose to 1.213 V, outside the 1.19 to 1.21 V of the typical regulation row. The return is now two copies of the W = 2 um bias sink with their own source resistors, and the output is 1.203 V.
+
+## Controller fit failed at mid loads
+
+The loop bench fits Kp and Ki where Re C and -w Im C are flat. With the shunt in place, Re C creeps up by 30 to 40% between 100 kHz and 2 MHz at 0.5 and 2 mA, because the shunt's gate follows pg through the sense copy, and no band of half a decade was flat within 5% per decade. The bench run then failed, and with it the phase margin of that run. The fit now lets Kp creep by up to 0.15 per decade and 25% across the band, while Ki must still be flat within 5% per decade and 10% across it.
+
+## Shunt turn-on follows the corner
+
+The shunt's source sits at pg with its body at VSS. At ff_hot and 0.5 mA pg is 1.12 V, so body effect and a small gate drive leave the shunt nearly off (89 kOhm), while at ss_cold pg is 0.53 V and the shunt is fully on (6 kOhm). Kp at 0.5 mA therefore spans 0.16 (ss_cold) to 0.78 (ff_hot). Three settings were run:
+
+| Shunt W/L, sense resistor | Margin at ff_hot, 0.5 and 10 mA | Margin at ss_cold, 0.5 mA | Undershoot at ss_cold |
+| --- | --- | --- | --- |
+| 1, 500 kOhm | 47.6 and 45.5 deg | 52.7 deg | 227.8 mV |
+| 1.5, 600 kOhm | 61.4 and 55.0 deg | 47.9 deg | 245.6 mV |
+| 1.25, 600 kOhm | 59.4 and 52.2 deg | 50.4 deg | 238.1 mV |
+
+The last is kept. A wider shunt lowers Kp at heavy load at every corner, which helps the 10 mA margin at ff_hot but weakens the proportional response during the load step at ss_cold.
