@@ -2,7 +2,7 @@
 
 .subckt krias_ea VIN VSS INP INN OUT FOLD NREF EN_B PB
 
-* split tail, 8 uA a side
+* split tail, 4 PB units a side, about 6 uA at tt
 * the sources stay apart so the degeneration resistor carries no DC current
 XMtl SL PB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMtr SR PB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -11,7 +11,7 @@ XMtr SR PB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=1
 XM1 FOLD INP SL SL sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=60.9 ps=71.05
 XM2 FOLDR INN SR SR sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=60.9 ps=71.05
 
-* degeneration, 2 x 12 kOhm, takes gm1 from 128 to about 50 uS
+* degeneration, 2 x 12 kOhm, takes gm1 from 103 to about 45 uS at tt
 XRdeg SL SR VSS sky130_fd_pr__res_high_po w=0.69 l=51
 
 * sink reference, 2 uA into a degenerated diode

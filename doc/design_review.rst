@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again later by a second
-reading of the plan and the specification. Each finding below names the failing
-case, how much it matters, what was done about it and the run that covers it.
-Runs are sign-off benches (``signoff sim signoff/krias.toml BENCH``) on the
-schematic.
+The plan was reviewed before any circuit was drawn (R1 to R10), read a second
+time against the specification (S1 to S3), and reviewed again after the first
+cut had been simulated (R11 to R16). Each finding below names the failing case,
+how much it matters, what was done about it and the run that covers it. Runs are
+sign-off benches (``signoff sim signoff/krias.toml BENCH``) on the schematic,
+and every figure below is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -21,27 +22,36 @@ schematic.
        grows with gmp by about 90 times from no load to 10 mA, so a zero low
        enough for the no-load margin leaves little loop gain at 10 kHz.
      - high
-     - The loop is treated as a proportional-integral controller. The zero
-       sits near 255 kHz against a crossover of 210 kHz at no load and 10.6 MHz
-       at 10 mA, and the minimum pass current is the 40 uA divider current. A
-       load-tracking zero was not taken because Mk1's DC current would then
-       follow the load. PSRR at 10 kHz is 43.4 dB at tt and 34.1 dB at ss_cold,
-       which stays pending.
+     - The loop is treated as a proportional-integral controller, and the
+       minimum pass current is the 40 uA divider current. Kp now falls with
+       load through a shunt across Rk1 that carries no DC current (R11), so
+       the crossover runs from 0.84 MHz at no load to 11.2 MHz at 10 mA at tt
+       and Z1 moves from 350 kHz to 1.9 MHz. A Mk2 bias from a replica of the
+       pass device was not taken, because Mk1's DC current would then follow
+       the load. PSRR at 10 kHz and 10 mA is 45.5 dB at tt and 42.4 dB at
+       ss_cold.
      - ``loop`` at 0, 0.05, 0.5, 2 and 10 mA at all three corners; ``psrr`` at
        10 mA; doc/design_budget.md
    * - R2
      - The EAF bias puts a floor under Rk (1/gmk2 is about 39 kOhm at 2 uA), so
        Rk/N and with it Kp cannot be made small.
      - high
-     - Rk is budgeted with 1/gmk2 included (Rk1 85 kOhm, Rk 124 kOhm, N = 4),
-       which gives Kp = 0.25.
+     - Rk is budgeted with 1/gmk2 included. Mk2 now runs at 4.1 uA (1/gmk2
+       17.6 kOhm at tt), Rk1 is 110 kOhm and N = 2, so Rk falls from 128 kOhm
+       at no load to 24 kOhm at 10 mA. Kp on the loop bench is 0.21 at 10 mA
+       and ff_hot, where the margin is 52.2 degrees.
      - ``loop`` at 10 mA and ff_hot
    * - R3
      - The load step is set by the pass-gate slew through N Ck1 and by Kp. With
        a large N Ck1 and a small Kp the dip reaches volts.
      - high
-     - Not yet met. N Ck1 is 20 pF and Kp 0.25, which the zero-load margin
-       allows, and the step dips by about 490 mV at tt. The row stays pending.
+     - The first cut degenerated the pair to gm1 of 16 uS for the linear range,
+       and that was not the fix for slew that this review took it for. Ki =
+       beta gm1 / (N Ck1) fell by the same factor as the linear range grew, so
+       SR / Ki stayed the same and the step dipped 490 mV at tt. The fix is
+       in R11 and R15: a Ki of 3 per us, a slew of I_tail / (N Ck1) = 1.75 V/us
+       at tt (1.01 at ss_cold) and a Kp that falls with load. The step now
+       dips 194 mV at tt and 238 mV at ss_cold.
      - ``loadstep`` at three corners
    * - R4
      - The EAF inner loop can ring while the outer loop at INN shows a good
@@ -64,8 +74,12 @@ schematic.
      - The FB node pole sat too close to the crossover.
      - high
      - Divider 30 kOhm and lvt tree switches give Rth 8.7 kOhm and 0.24 pF at
-       FB at tt, a pole near 70 MHz (60 MHz at ss_cold).
-     - ``loop`` at 10 mA
+       FB at tt, a pole near 76 MHz (66 MHz at ss_cold). At two crossings the
+       FB figures exceed the budget (10.9 kOhm at ss, 85 C, and 259 fF at ff,
+       85 C, 1.95 V with high-resistance passives), with the FB pole near
+       57 MHz, while the loop margin there is at least 54.7 degrees. Both stay
+       in signoff/pending.
+     - ``loop`` at 10 mA; ``passblock`` at the crossings (doc/crossings.md)
    * - R7
      - Start-up or EN rise drives pg to VSS and slams VOUT to VIN.
      - high
@@ -94,26 +108,86 @@ schematic.
        conditions as checked operating points.
      - CI time in README.md
    * - S1
-     - Second review: a 20 MHz crossover at 10 mA with five poles at 60 MHz
+     - Second reading: a 20 MHz crossover at 10 mA with five poles at 60 MHz
        leaves no phase margin, and the pg pole needs more stage-2 current.
      - high
-     - The spare current went to stage 2 (24 uA), and Kp was lowered so that
-       the 10 mA crossover is 10.6 MHz. The margin is 48 degrees at tt. The
-       cost is the undershoot row (R3).
+     - The spare current went to stage 2 (12 PB units, 17.8 uA at tt). With
+       the load-tracking shunt the 10 mA crossover is 11.2 MHz at tt and 15 MHz
+       at ff_hot, with margins of 59.4 and 52.2 degrees.
      - ``loop`` at 10 mA; ``loadstep``
    * - S2
-     - Second review: a configuration of kind models never judges the drawn
+     - Second reading: a configuration of kind models never judges the drawn
        core, so DRC, LVS and the extracted phase margin would go unchecked.
      - high
      - Not built yet. When the core is drawn it gets signoff/krias_core.toml of
        kind analog with the phase margin and PSRR rows on the extracted core.
      - signoff/pending (krias_core)
    * - S3
-     - Second review: with gm1 near 16 uS every current-source mismatch is
+     - Second reading: with gm1 near 16 uS every current-source mismatch is
        multiplied at the input, so the untrimmed offset can exceed the trim
        range.
      - high
-     - The folding sinks carry 0.15 V on source resistors. The trim procedure
-       rejects a part whose output it cannot bring within half a step. The
-       mirror load and the EAF sink have no degeneration yet.
+     - gm1 is now 45 uS (R15). The folding sinks, the Mk2 bias sink and the
+       return sinks carry 0.15 V on source resistors. The trim procedure rejects
+       a part whose output it cannot bring within half a step. The mirror load
+       is not degenerated and is the second term of the spread (8.8 mV at one
+       sigma by hand, doc/design_budget.md).
      - ``trim`` over 20 mismatch samples; tests/test_trim.py
+   * - R11
+     - A fixed PI cannot meet the load step. The first cut dipped 490 mV at
+       tt with Ki = 0.4 per us, the most that a fixed Kp of 0.25 allowed at no
+       load.
+     - high
+     - An nfet of W/L 1.25 in triode across all of Rk1, gated from a 1/108
+       sense copy of the pass device through 600 kOhm, carries no DC current.
+       The loop bench reads Kp from 1.34 at no load to 0.16 at 10 mA and Ki
+       3.04 to 3.07 per us at tt (2.32 at ss_cold, 3.94 at ff_hot). The step
+       dips 194, 238 and 146 mV at tt, ss_cold and ff_hot.
+     - ``loadstep`` at three corners; ``loop`` prints kp and ki_per_us at each
+       load
+   * - R12
+     - At 10 mA the outer and inner margins fall together, and a faster inner
+       loop passes the mirror load's pole.
+     - high
+     - The margin is one sum of lags at each load (doc/design_budget.md). The
+       mirror load was not shortened. The shunt stops at 5 to 12 kOhm across
+       Rk1 at 10 mA and Rt fell from 28 to 20 kOhm, so the inner loop crosses
+       near 22 MHz with at least 54.5 degrees at every load and corner. The
+       outer margin at 10 mA is 59.4 degrees at tt and 52.2 at ff_hot.
+     - ``loop`` at five loads and three corners (pm_deg, inner_pm_deg)
+   * - R13
+     - At 0.5 mA the margin collapses if the shunt is still off there.
+     - high
+     - The shunt is off at 50 uA and has made most of its travel by 0.5 mA at
+       tt (Kp 0.31). Its source at pg and its body at VSS make
+       the turn-on follow the corner: Kp at 0.5 mA is 0.17 at ss_cold and
+       0.78 at ff_hot. The margins at 0.5 mA are 59.3, 50.4 and 59.4 degrees,
+       and 48.7 degrees at ss, -40 C, 1.65 V with low-resistance passives.
+     - ``loop`` at 0.5 and 2 mA at three corners and at the crossings;
+       ``loadstep``
+   * - R14
+     - The Mk size cannot serve the spread and the node X at once.
+     - high
+     - N = 2 and Mk devices of 10 um2 at about 4 uA. The untrimmed error is
+       -31.7 to +17.2 mV over 20 samples at each corner (3 sigma 48 to 53 mV),
+       every sample inside the 45 mV trim range. A loop run with 140 fF added
+       at X moved the inner margin by 2 degrees at 10 mA.
+     - ``trim`` (untrimmed_in_range, a project row)
+   * - R15
+     - The plan's input-pair figures could not be reached with the first cut's
+       pair.
+     - low
+     - pfet_01v8_lvt, W = 50 um, L = 0.5 um a side at about 6 uA, degenerated
+       by a 24.5 kOhm bridge to gm1 = 45 uS at tt (38 at ss_cold, 53 at
+       ff_hot). The FB capacitance stays at 241 fF at tt.
+     - ``loop`` (ki_per_us); ``passblock`` (fb_c_ff); ``loadstep``
+   * - R16
+     - After the 27 C trim a typical sample drifted by 13 mV from -40 to
+       85 C.
+     - medium
+     - Drift is a budget line of at most 8 mV. Without mismatch the output
+       moves 4.4 mV from -40 to 85 C at tt. Over the trim bench's samples the
+       drift averages 6.1 mV at tt and 7.3 mV at ss_cold, with a worst sample
+       of 12.0 mV, and every trimmed error stays within 10.6 mV.
+     - ``trim`` (trimmed_err_mv at -40 and 85 C); ``func`` at tt with
+       temp=-40,27,85

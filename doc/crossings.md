@@ -13,14 +13,14 @@ The sign-off corners pair the slow process with the cold end at 1.65 V and the f
 | sf | sf | 1.8 V | 27 C | typical |
 | fs | fs | 1.8 V | 27 C | typical |
 
-Every figure on this page was simulated on the schematic (no layout is extracted) by `make crossings` on revision 8d324b7-dirty, with the configuration krias_crossings. The command of each bench is given with its table, and its decks and logs are left under build/crossings/.
+Every figure on this page was simulated on the schematic (no layout is extracted) by `make crossings` on revision 73cc527, with the configuration krias_crossings. The command of each bench is given with its table, and its decks and logs are left under build/crossings/.
 
 ## Summary
 
 | Bench | Runs | Failed runs | Rows not met |
 |---|---|---|---|
 | biasstart | 6 | none | none |
-| loop | 12 | none | none |
+| loop | 18 | none | none |
 | passblock | 6 | none | fb_resistance, fb_capacitance |
 | trimsweep | 6 | none | none |
 | func | 6 | none | none |
@@ -28,7 +28,7 @@ Every figure on this page was simulated on the schematic (no layout is extracted
 
 ## biasstart
 
-Command: `signoff sim crossings/krias_crossings.toml biasstart --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 2 --out build/crossings/biasstart`
+Command: `signoff sim crossings/krias_crossings.toml biasstart --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 3 --out build/crossings/biasstart`
 
 | Crossing | Point | Result | iref_ua | inb_ua | ivin_ua | refss_v | pb_v | nb_v | nbc_v |
 |---|---|---|---|---|---|---|---|---|---|
@@ -47,33 +47,39 @@ These rows were judged by signoff on the runs above:
 
 ## loop
 
-Command: `signoff sim crossings/krias_crossings.toml loop --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 2 --out build/crossings/loop`
+Command: `signoff sim crossings/krias_crossings.toml loop --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 3 --out build/crossings/loop`
 
 | Crossing | Point | Result | pm_deg | fc_hz | gm_db | inner_pm_deg |
 |---|---|---|---|---|---|---|
-| ss_hot | iload=0 | ran | 55.271 | 5.316e+05 | 33.211 | 69.009 |
-| ss_hot | iload=0.01 | ran | 61.438 | 1.0017e+07 | 7.8194 | 62.576 |
-| ff_hot_lowvin | iload=0 | ran | 56.127 | 8.9251e+05 | 29.425 | 66.519 |
-| ff_hot_lowvin | iload=0.01 | ran | 55.635 | 1.415e+07 | 5.8865 | 62.175 |
-| ss_cold_lowrc | iload=0 | ran | 56.774 | 1.1236e+06 | 29.467 | 70.854 |
-| ss_cold_lowrc | iload=0.01 | ran | 60.546 | 1.2611e+07 | 8.6477 | 65.329 |
-| ff_hot_highrc | iload=0 | ran | 56.874 | 5.316e+05 | 32.34 | 66.865 |
-| ff_hot_highrc | iload=0.01 | ran | 51.563 | 1.124e+07 | 5.7355 | 61.706 |
-| sf | iload=0 | ran | 55.992 | 7.0893e+05 | 31.818 | 68.538 |
-| sf | iload=0.01 | ran | 58.346 | 1.1906e+07 | 7.75 | 60.085 |
-| fs | iload=0 | ran | 55.63 | 7.0893e+05 | 31.565 | 68.537 |
-| fs | iload=0.01 | ran | 53.91 | 1.2611e+07 | 6.149 | 59.48 |
+| ss_hot | iload=0 | ran | 63.4 | 6.3182e+05 | 30.596 | 72.346 |
+| ss_hot | iload=0.0005 | ran | 65.742 | 2.6648e+06 | 17.847 | 59.072 |
+| ss_hot | iload=0.01 | ran | 63.941 | 9.4567e+06 | 8.8024 | 61.399 |
+| ff_hot_lowvin | iload=0 | ran | 63.396 | 1.0608e+06 | 27.709 | 69.782 |
+| ff_hot_lowvin | iload=0.0005 | ran | 64.059 | 3.9874e+06 | 15.471 | 61.626 |
+| ff_hot_lowvin | iload=0.01 | ran | 58.762 | 1.3359e+07 | 6.1176 | 60.683 |
+| ss_cold_lowrc | iload=0 | ran | 63.163 | 1.3355e+06 | 26.759 | 72.805 |
+| ss_cold_lowrc | iload=0.0005 | ran | 48.654 | 3.1672e+06 | 21.638 | 55.292 |
+| ss_cold_lowrc | iload=0.01 | ran | 61.849 | 1.1906e+07 | 9.6533 | 64.199 |
+| ff_hot_highrc | iload=0 | ran | 63.751 | 5.9648e+05 | 30.636 | 71.969 |
+| ff_hot_highrc | iload=0.0005 | ran | 66.219 | 3.1672e+06 | 14.893 | 63.711 |
+| ff_hot_highrc | iload=0.01 | ran | 54.666 | 1.0611e+07 | 6.6508 | 60.217 |
+| sf | iload=0 | ran | 63.665 | 8.4258e+05 | 29.198 | 71.59 |
+| sf | iload=0.0005 | ran | 55.064 | 2.5158e+06 | 21.359 | 52.106 |
+| sf | iload=0.01 | ran | 60.175 | 1.124e+07 | 8.6998 | 61.684 |
+| fs | iload=0 | ran | 63.313 | 8.4258e+05 | 28.945 | 71.539 |
+| fs | iload=0.0005 | ran | 64.457 | 3.5538e+06 | 15.562 | 61.695 |
+| fs | iload=0.01 | ran | 58.443 | 1.124e+07 | 7.1006 | 58.195 |
 
 These rows were judged by signoff on the runs above:
 
 | Row | Verdict | Detail |
 |---|---|---|
-| phase_margin | met on the schematic | 51.5631 deg (at least 45) at ff_hot_highrc iload=0.01; 12 values from 51.563 to 61.438 |
-| inner_loop_margin | met on the schematic | 59.4803 deg (at least 45) at fs iload=0.01; 12 values from 59.48 to 70.854 |
+| phase_margin | met on the schematic | 48.6545 deg (at least 45) at ss_cold_lowrc iload=0.0005; 18 values from 48.654 to 66.219 |
+| inner_loop_margin | met on the schematic | 52.1059 deg (at least 45) at sf iload=0.0005; 18 values from 52.106 to 72.805 |
 
 ## passblock
 
-Command: `signoff sim crossings/krias_crossings.toml passblock --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 2 --out build/crossings/passblock`
+Command: `signoff sim crossings/krias_crossings.toml passblock --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 3 --out build/crossings/passblock`
 
 | Crossing | Result | vout_code0 | vout_code1 | vout_code2 | vout_code3 | vout_code4 | vout_code5 | vout_code6 | vout_code7 | vout_code8 | vout_code9 | vout_code10 | vout_code11 | vout_code12 | vout_code13 | vout_code14 | vout_code15 | fb_code8_v | step_min_mv | step_max_mv | span_mv | pg_10ma_v | gmp_40ua_ms | gmp_500ua_ms | gmp_2ma_ms | gmp_10ma_ms | rop_40ua_kohm | rop_500ua_kohm | rop_2ma_kohm | rop_10ma_kohm | gain_40ua | gain_500ua | gain_2ma | gain_10ma | cpg_40ua_pf | cpg_500ua_pf | cpg_2ma_pf | cpg_10ma_pf | fb_rth_kohm | fb_c_ff | fb_pole_mhz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -93,7 +99,7 @@ These rows were judged by signoff on the runs above:
 
 ## trimsweep
 
-Command: `signoff sim crossings/krias_crossings.toml trimsweep --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 2 --out build/crossings/trimsweep`
+Command: `signoff sim crossings/krias_crossings.toml trimsweep --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 3 --out build/crossings/trimsweep`
 
 | Crossing | Result | vout_default_v | step_min_mv | step_max_mv | span_mv |
 |---|---|---|---|---|---|
@@ -114,16 +120,16 @@ These rows were judged by signoff on the runs above:
 
 ## func
 
-Command: `signoff sim crossings/krias_crossings.toml func --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 2 --out build/crossings/func`
+Command: `signoff sim crossings/krias_crossings.toml func --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 3 --out build/crossings/func`
 
 | Crossing | Result | voff | ioff | off_mv | off_ua | vdefault | vout_v | vtop | vback | code_move_mv | code_return_mv | voff_end | ioff_end |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | ran | 1.746e-07 | -4.155e-10 | 0.0001746, 0.00011 | 0.0004155, 0.057724 | 1.2048 | 1.2048 | 1.2485 | 1.2048 | 43.696 | 0 | 1.1e-07 | -5.7724e-08 |
-| ff_hot_lowvin | ran | 1.5536e-07 | -2.2342e-09 | 0.00015536, 0.0001171 | 0.0022342, 0.060231 | 1.2048 | 1.2048 | 1.2485 | 1.2048 | 43.697 | 0 | 1.171e-07 | -6.0231e-08 |
-| ss_cold_lowrc | ran | 7.9e-08 | -2.0321e-10 | 7.9e-05, 6.003e-05 | 0.00020321, 0.024562 | 1.2007 | 1.2007 | 1.2443 | 1.2007 | 43.549 | 0 | 6.003e-08 | -2.4562e-08 |
-| ff_hot_highrc | ran | 2.1393e-07 | -2.5424e-09 | 0.00021393, 0.00018198 | 0.0025424, 0.079182 | 1.2045 | 1.2045 | 1.2481 | 1.2045 | 43.685 | 0 | 1.8198e-07 | -7.9182e-08 |
-| sf | ran | 1.1153e-07 | -2.7578e-10 | 0.00011153, 7.1764e-05 | 0.00027578, 0.027511 | 1.2034 | 1.2034 | 1.247 | 1.2034 | 43.646 | 0 | 7.1765e-08 | -2.7511e-08 |
-| fs | ran | 1.0651e-07 | -6.024e-10 | 0.00010651, 9.3453e-05 | 0.0006024, 0.067558 | 1.2033 | 1.2033 | 1.2469 | 1.2033 | 43.642 | 0 | 9.3453e-08 | -6.7557e-08 |
+| ss_hot | ran | 1.7459e-07 | -4.1565e-10 | 0.00017459, 0.00011 | 0.00041565, 0.057727 | 1.2048 | 1.2048 | 1.2485 | 1.2048 | 43.696 | 0 | 1.1e-07 | -5.7727e-08 |
+| ff_hot_lowvin | ran | 1.5535e-07 | -2.2344e-09 | 0.00015535, 0.0001171 | 0.0022344, 0.06023 | 1.2048 | 1.2048 | 1.2485 | 1.2048 | 43.697 | 0 | 1.171e-07 | -6.023e-08 |
+| ss_cold_lowrc | ran | 7.8999e-08 | -2.0321e-10 | 7.8999e-05, 6.0019e-05 | 0.00020321, 0.02457 | 1.2007 | 1.2007 | 1.2443 | 1.2007 | 43.549 | 0 | 6.0019e-08 | -2.457e-08 |
+| ff_hot_highrc | ran | 2.1393e-07 | -2.5425e-09 | 0.00021393, 0.00018198 | 0.0025425, 0.079185 | 1.2045 | 1.2045 | 1.2481 | 1.2045 | 43.685 | 0 | 1.8198e-07 | -7.9185e-08 |
+| sf | ran | 1.1152e-07 | -2.7569e-10 | 0.00011152, 7.1762e-05 | 0.00027569, 0.027513 | 1.2034 | 1.2034 | 1.247 | 1.2034 | 43.646 | 0 | 7.1762e-08 | -2.7513e-08 |
+| fs | ran | 1.065e-07 | -6.0232e-10 | 0.0001065, 9.3454e-05 | 0.00060232, 0.067547 | 1.2033 | 1.2033 | 1.2469 | 1.2033 | 43.642 | 0 | 9.3454e-08 | -6.7547e-08 |
 
 A figure that the deck prints more than once shows every value in print order.
 
@@ -132,12 +138,12 @@ These rows were judged by signoff on the runs above:
 | Row | Verdict | Detail |
 |---|---|---|
 | regulation_corners | met on the schematic | 1.20481 V (at least 1.155, at most 1.245) at ff_hot_lowvin; 6 values from 1.2007 to 1.2048 |
-| disabled_output | met on the schematic | 0.000213932 mV (at most 50) at ff_hot_highrc; 12 values from 6.003e-05 to 0.00021393 |
-| disabled_current | met on the schematic | 0.0791815 uA (at most 1) at ff_hot_highrc; 12 values from 0.00020321 to 0.079182 |
+| disabled_output | met on the schematic | 0.000213929 mV (at most 50) at ff_hot_highrc; 12 values from 6.0019e-05 to 0.00021393 |
+| disabled_current | met on the schematic | 0.0791853 uA (at most 1) at ff_hot_highrc; 12 values from 0.00020321 to 0.079185 |
 
 ## dc
 
-Command: `signoff sim crossings/krias_crossings.toml dc --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 2 --out build/crossings/dc`
+Command: `signoff sim crossings/krias_crossings.toml dc --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 3 --out build/crossings/dc`
 
 | Crossing | Result | vout_noload_v | vout_full_v | loadreg_mv_ma |
 |---|---|---|---|---|
