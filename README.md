@@ -2,7 +2,7 @@
 
 KRIAS is a capacitor-less 1.2 V low-dropout regulator hard macro in SKY130. It feeds the analog column readout of a CMOS image sensor from a 1.65 to 1.95 V rail that the sensor's switching logic shares, so supply rejection is its headline figure. The output carries 200 pF of on-chip MIM capacitance and nothing else, the loop is compensated by enhanced active feedback (EAF), and the output is set once in production by a 4-bit trim code.
 
-This revision is the first cut: every analog block is hand-written SPICE in transistors, the logic is a hand-written netlist of kit standard cells, and nothing is drawn yet.
+In this revision every analog block is hand-written SPICE in transistors, the logic is a hand-written netlist of kit standard cells, and nothing is drawn yet. The loop gain follows the load through a shunt across the EAF resistor, and the corners and mismatch are closed on the schematic.
 
 ## Block diagram
 
@@ -32,7 +32,7 @@ This revision is the first cut: every analog block is hand-written SPICE in tran
 | krias_bias | circuits/krias_bias.spice | beta-multiplier bias with DC start-up, bias lines, soft start of VREF |
 | krias_ea | circuits/krias_ea.spice | folded-cascode error amplifier, degenerated lvt input pair |
 | krias_stage2 | circuits/krias_stage2.spice | common-source second stage with EN footswitch and pass-gate pull-up |
-| krias_eaf | circuits/krias_eaf.spice | enhanced active feedback: Ck1, Rk1, Mk2, Mk1, DC return sink and damping leg |
+| krias_eaf | circuits/krias_eaf.spice | enhanced active feedback: Ck1, Rk1 with its load-tracking shunt and sense copy, Mk2, Mk1, DC return sinks and damping leg |
 | krias_pass | circuits/krias_pass.spice | pfet_01v8 pass device, 30 kOhm divider with 16-tap trim string and tree, 200 pF MIM (typed by circuits/krias_pass.py) |
 | krias_ctrl | circuits/krias_ctrl.spice | kit standard cells: EN buffers, tap select held at 1000b while disabled |
 | krias_ldo | circuits/krias_ldo.spice | top level, instances only |
@@ -50,32 +50,36 @@ This revision is the first cut: every analog block is hand-written SPICE in tran
 
 ## Results
 
-Every figure below comes from `signoff run signoff/krias.toml` on this revision, simulated on the schematic (no layout is extracted yet), at the corners tt (1.8 V, 27 C), ss_cold (1.65 V, -40 C) and ff_hot (1.95 V, 85 C). The worst figure is given with its corner.
+Every figure below comes from the sign-off run `signoff run signoff/krias.toml` inside `.ci/run` on a clean clone of revision a089971, simulated on the schematic (no layout is extracted yet), at the corners tt (1.8 V, 27 C), ss_cold (1.65 V, -40 C) and ff_hot (1.95 V, 85 C). The worst figure is given with its corner.
 
 | Row | Limit | Worst figure | Where | Status |
 | --- | --- | --- | --- | --- |
-| Phase margin, 0 to 10 mA | at least 45 deg | 48.1 deg | tt, 10 mA | met |
-| EAF inner-loop margin (project row) | at least 45 deg | 46.3 deg | ff_hot, no load | met |
-| PSRR at 10 kHz, 10 mA | at least 40 dB | 34.1 dB (43.4 at tt) | ss_cold | pending |
-| PSRR at 1 MHz, 10 mA (stretch) | at least 20 dB | 15.0 dB | ss_cold | missed |
-| Undershoot, 0.5 to 10 mA, 1 us edges | at most 250 mV | 490 mV | tt | pending |
-| Overshoot on release | at most 250 mV | 587 mV | ff_hot | pending |
-| Output after one-point trim | within 15 mV | 119 mV | ff_hot, sample 5 | pending |
-| Untrimmed output error, 3 sigma (stretch) | reported | 241 mV | tt | reported |
-| Trim step, smallest and largest | 4.5 to 7.5 mV | 5.56 and 6.46 mV | ss_cold, ff_hot | met |
-| Trim span, code 0 to 15 | 80 to 100 mV | 89.5 mV | ss_cold | met |
-| Load regulation | at most 0.5 mV/mA | 0.010 mV/mA | ff_hot | met |
-| Output at code 1000b, 1 mA, tt | 1.19 to 1.21 V | 1.2043 V | tt | met |
-| Output at code 1000b, 1 mA, corners | 1.155 to 1.245 V | 1.2099 V | ff_hot | met |
-| Settling after a 10 us VIN ramp | at most 20 us | 18.8 us | ss_cold | met |
-| Output after 1 us, 10 us and 1 ms ramps | 1.14 to 1.26 V | 1.2099 V | ff_hot | met |
+| Phase margin, 0 to 10 mA | at least 45 deg | 50.4 deg | ss_cold, 0.5 mA | met |
+| EAF inner-loop margin, 0 to 10 mA (project row) | at least 45 deg | 54.5 deg | tt, 0.5 mA | met |
+| PSRR at 10 kHz, 10 mA | at least 40 dB | 42.4 dB | ss_cold | met |
+| PSRR at 1 MHz, 10 mA (stretch) | at least 20 dB | 18.8 dB | ss_cold | missed |
+| Undershoot, 0.5 to 10 mA, 1 us edges | at most 250 mV | 238 mV | ss_cold | met |
+| Overshoot on release | at most 250 mV | 189 mV | ss_cold | met |
+| Output after one-point trim | within 15 mV | -10.6 mV | ss_cold, sample 19 | met |
+| Untrimmed error inside the trim range (project row) | within 45 mV | -31.7 mV | ss_cold, sample 12 | met |
+| Untrimmed output error, 3 sigma (stretch) | reported | 52.6 mV | ss_cold | reported |
+| Trim step, smallest and largest | 4.5 to 7.5 mV | 5.57 and 6.44 mV | ss_cold, ff_hot | met |
+| Trim span, code 0 to 15 | 80 to 100 mV | 89.6 mV | ss_cold | met |
+| Load regulation | at most 0.5 mV/mA | 0.0057 mV/mA | ff_hot | met |
+| Output at code 1000b, 1 mA, tt | 1.19 to 1.21 V | 1.2029 V | tt | met |
+| Output at code 1000b, 1 mA, corners | 1.155 to 1.245 V | 1.2062 V | ff_hot | met |
+| Settling after a 10 us VIN ramp | at most 20 us | 16.5 us | ss_cold | met |
+| Output after 1 us, 10 us and 1 ms ramps | 1.14 to 1.26 V | 1.2062 V | ff_hot | met |
 | Bias current after a ramp | at least 0.5 uA | 1.46 uA | ss_cold | met |
-| Quiescent current, no load | at most 120 uA | 113.3 uA | tt | met |
-| Output noise, 100 Hz to 100 kHz (stretch) | at most 150 uV | 931 uV | ff_hot | missed |
+| Quiescent current, no load | at most 120 uA | 116.1 uA | tt | met |
+| Output noise, 100 Hz to 100 kHz (stretch) | at most 150 uV | 139.6 uV | ff_hot, no load | met |
+| Supply ripple, 100 mV steps at 1 MHz, 10 mA (stretch) | at most 10 mV | 41.8 mV | ss_cold | missed |
+| FB resistance and capacitance (project rows) | 10 kOhm, 250 fF | 9.97 kOhm, 242 fF | ss_cold | met |
+| Ringing 10 us after a load edge (project row) | at most 1 mV | 0.00001 mV | ss_cold | met |
 | Output with EN low (project row) | at most 50 mV | 0.0002 mV | ff_hot | met |
-| VIN current with EN low (project row) | at most 1 uA | 0.031 uA | ff_hot | met |
+| VIN current with EN low (project row) | at most 1 uA | 0.063 uA | ff_hot | met |
 
-The behavioural model, the RTL of krias_ctrl with its flow, and the drawn core are not built yet. Every row that is not met or not built stands in signoff/pending with its reason, and the sign-off prints it on every run.
+The behavioural model, the RTL of krias_ctrl with its flow, and the drawn core are not built yet. Every row that is not met or not built stands in signoff/pending with its reason, and the sign-off prints it on every run. The FB resistance and capacitance exceed their budget at two of the crossings in doc/crossings.md, and both cases stand in signoff/pending. doc/design_budget.md sets the hand figures of the loop beside the bench figures at each load and corner.
 
 ## Running it
 
@@ -95,9 +99,9 @@ The sign-off corners pair the slow process with the cold end and the fast proces
 
     make crossings
 
-It runs biasstart, loop, passblock, trimsweep, func and dc once at each crossing of crossings/krias_crossings.toml, with `JOBS` cores (2 by default) for each `signoff sim`. The logs stay under build/crossings/, and crossings/write_crossings.py writes the figures to doc/crossings.md. It is not part of CI or of `make test`, and it took about 3.5 min on 2 cores.
+It runs biasstart, loop, passblock, trimsweep, func and dc once at each crossing of crossings/krias_crossings.toml, with `JOBS` cores (2 by default) for each `signoff sim`. The logs stay under build/crossings/, and crossings/write_crossings.py writes the figures to doc/crossings.md. It is not part of CI or of `make test`, and it took about 2 min with JOBS=3.
 
-On 8 cores the whole CI run (.ci/run: the venv, the unit tests and the sign-off) took 303 s, of which the sign-off of signoff/krias.toml took about 4 min 40 s. It starts about 190 ngspice runs, 120 of them in the 60 trim samples.
+On 8 cores the whole CI run (.ci/run: the venv, the unit tests and the sign-off) took 302 s, of which the spec check of signoff/krias.toml took 279 s. It starts about 190 ngspice runs, 120 of them in the 60 trim samples.
 
 ## Project layout
 
