@@ -44,6 +44,13 @@ def test_wider_band_wins_in_either_order(name, kp, ki_per_us):
     assert fit(name) == pytest.approx((kp, ki_per_us), rel=0.03)
 
 
+def test_creeping_kp_is_read_inside_its_range():
+    # Kp rises from 0.4 to 0.52 across the band, as it does with the load-tracking shunt
+    kp, ki_per_us = fit("loop_kp_creep.txt")
+    assert 0.4 <= kp <= 0.52
+    assert ki_per_us == pytest.approx(3.0, rel=0.03)
+
+
 def test_band_lies_around_zero():
     _, _, (low, high) = loopfit.fit_file(CASES / "loop_pi.txt")
     zero_hz = 3e6 / 0.4 / (2 * math.pi)

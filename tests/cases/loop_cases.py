@@ -26,6 +26,14 @@ def pi(kp, ki_per_us, leak=True, poles=True):
     return controller
 
 
+def creeping(kp, ki_per_us, rise, center_hz):
+    """A PI whose Kp rises by the factor rise through a doublet at center_hz."""
+    base = pi(kp, ki_per_us)
+    zero_rad = 2 * math.pi * center_hz / math.sqrt(rise)
+    pole_rad = 2 * math.pi * center_hz * math.sqrt(rise)
+    return lambda s: base(s) + kp * (s / zero_rad - s / pole_rad) / (1 + s / pole_rad)
+
+
 def splice(low, high, hz):
     """One controller below hz and another above, so the data hold two PI bands."""
     return lambda s: low(s) if abs(s) < 2 * math.pi * hz else high(s)
@@ -37,6 +45,7 @@ CASES = {
     "loop_wider_above.txt": splice(pi(0.4, 3.0, leak=False, poles=False), pi(0.8, 6.0, leak=False, poles=False), 100e3),
     "loop_wider_below.txt": splice(pi(0.4, 3.0, leak=False, poles=False), pi(0.8, 6.0, leak=False, poles=False), 30e6),
     "loop_inverted.txt": lambda s: -pi(0.4, 3.0)(s),
+    "loop_kp_creep.txt": creeping(0.4, 3.0, 1.3, 300e3),
     "loop_pure_p.txt": pi(0.4, 0.0),
     "loop_pure_i.txt": pi(0.0, 3.0),
 }
