@@ -45,9 +45,10 @@ def test_wider_band_wins_in_either_order(name, kp, ki_per_us):
 
 
 def test_creeping_kp_is_read_inside_its_range():
-    # Kp rises from 0.4 to 0.52 across the band, as it does with the load-tracking shunt
+    # Kp rises from 0.4 to 0.54 between 60 kHz and 2 MHz, as it does with the load-tracking shunt,
+    # and no half decade is flat enough for a fixed Kp
     kp, ki_per_us = fit("loop_kp_creep.txt")
-    assert 0.4 <= kp <= 0.52
+    assert 0.4 <= kp <= 0.54
     assert ki_per_us == pytest.approx(3.0, rel=0.03)
 
 

@@ -13,10 +13,10 @@ POLE_HZ = 200e6
 POLE_Q = 0.7
 
 
-def pi(kp, ki_per_us, leak=True, poles=True):
+def pi(kp, ki_per_us, leak=True, poles=True, leak_hz=LEAK_HZ):
     """C(s) = (Kp + Ki/(s + leak)) over a second-order pole pair."""
     ki = ki_per_us * 1e6
-    leak_rad = 2 * math.pi * LEAK_HZ if leak else 0.0
+    leak_rad = 2 * math.pi * leak_hz if leak else 0.0
     pole_rad = 2 * math.pi * POLE_HZ
 
     def controller(s):
@@ -26,12 +26,24 @@ def pi(kp, ki_per_us, leak=True, poles=True):
     return controller
 
 
-def creeping(kp, ki_per_us, rise, center_hz):
-    """A PI whose Kp rises by the factor rise through a doublet at center_hz."""
-    base = pi(kp, ki_per_us)
-    zero_rad = 2 * math.pi * center_hz / math.sqrt(rise)
-    pole_rad = 2 * math.pi * center_hz * math.sqrt(rise)
-    return lambda s: base(s) + kp * (s / zero_rad - s / pole_rad) / (1 + s / pole_rad)
+def creeping(kp, ki_per_us, rise, low_hz, high_hz, steps=3, leak_hz=35.0):
+    """A PI whose Kp rises by the factor rise between low_hz and high_hz, in equal doublets.
+
+    The integrator leaks at 35 Hz, as the regulator's does at its dominant pole, so that
+    the band cannot hide below low_hz.
+    """
+    base = pi(kp, ki_per_us, leak_hz=leak_hz)
+    step = rise ** (1 / steps)
+    span = high_hz / low_hz
+    centers = [low_hz * span ** ((index + 0.5) / steps) for index in range(steps)]
+
+    def controller(s):
+        gain = 1
+        for center in centers:
+            gain *= (1 + s * math.sqrt(step) / (2 * math.pi * center)) / (1 + s / (math.sqrt(step) * 2 * math.pi * center))
+        return base(s) + kp * (gain - 1)
+
+    return controller
 
 
 def splice(low, high, hz):
@@ -45,7 +57,7 @@ CASES = {
     "loop_wider_above.txt": splice(pi(0.4, 3.0, leak=False, poles=False), pi(0.8, 6.0, leak=False, poles=False), 100e3),
     "loop_wider_below.txt": splice(pi(0.4, 3.0, leak=False, poles=False), pi(0.8, 6.0, leak=False, poles=False), 30e6),
     "loop_inverted.txt": lambda s: -pi(0.4, 3.0)(s),
-    "loop_kp_creep.txt": creeping(0.4, 3.0, 1.3, 300e3),
+    "loop_kp_creep.txt": creeping(0.4, 3.0, 1.35, 60e3, 2e6),
     "loop_pure_p.txt": pi(0.4, 0.0),
     "loop_pure_i.txt": pi(0.0, 3.0),
 }
