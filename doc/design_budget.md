@@ -113,7 +113,7 @@ The hand outer margin lies within 5 degrees of the bench at every load and corne
 
 The bench Kp is 0.6 to 0.9 of the hand Kp once the shunt conducts. The hand figure assumes an inner-loop gain far above one in the PI band. A likely cause, which no run has isolated yet, is the pass device's gate-to-drain capacitance, multiplied by gmp Zout, which loads pg at heavy load and lowers that gain.
 
-Z1 stays under 0.45 of the crossover at every load of tt and ff_hot. At ss_cold and 0.5 mA it is 0.63, above the 0.4 of the plan, and its 32 degrees are counted in the sum above.
+Z1 stays under 0.45 of the crossover at every load of tt and ff_hot. At ss_cold and 0.5 mA it is 0.63, above the budgeted 0.4, and its 32 degrees are counted in the sum above.
 
 ### Nodes inside the inner loop
 
@@ -194,4 +194,4 @@ Every current noise at FOLD is divided by beta gm1. By hand, the thermal noise o
 
 ## Pass device headroom
 
-pg at 10 mA is 0.279 V at ss_cold and 1.65 V, above the 0.25 V of the plan. At no load pg is 1.286 V at ff_hot, so the pass device stays in saturation at both ends.
+pg at 10 mA is 0.279 V at ss_cold and 1.65 V, above the budgeted 0.25 V. At no load pg is 1.286 V at ff_hot, so the pass device stays in saturation at both ends.
