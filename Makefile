@@ -10,9 +10,9 @@ CROSSING_CORNERS := ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs
 CROSSING_BENCHES := biasstart loop passblock trimsweep func dc
 CROSSING_RUNS := build/crossings
 
-.PHONY: all netlists typical crossings test unit signoff clean
+.PHONY: all netlists layout picture typical crossings test unit signoff clean
 
-all: netlists typical
+all: netlists layout typical
 
 # regenerate the typed netlists from their scripts
 netlists: circuits/krias_pass.spice
@@ -20,8 +20,19 @@ netlists: circuits/krias_pass.spice
 circuits/krias_pass.spice: circuits/krias_pass.py
 	$(PYTHON) circuits/krias_pass.py
 
+# the drawn core, written by its klayout.db script
+layout: build/gds/krias_core.gds
+
+build/gds/krias_core.gds: layout/krias_core.py $(VENV)/bin/pytest
+	@mkdir -p build/gds
+	$(VENV)/bin/python layout/krias_core.py $@
+
+# the committed picture of the core, made by KLayout in batch
+picture: build/gds/krias_core.gds
+	$(VENV)/bin/python layout/krias_core.py build/gds/krias_core.gds --png doc/krias_core.png
+
 # every bench once at the typical corner
-typical: netlists
+typical: netlists layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -58,8 +69,12 @@ $(VENV)/bin/pytest: requirements.txt
 unit: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: netlists $(VENV)/bin/pytest
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)
+# the drawn core first, then the whole regulator on its extracted netlist
+signoff: netlists layout $(VENV)/bin/pytest
+	@status=0; \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/krias_core.toml || status=1; \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -17,9 +17,7 @@ Rtrim0 0 trim0 1k
 Xctrl vin 0 en trim3 trim2 trim1 trim0 en_a en_b sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0
 + krias_ctrl
 Xbias vin 0 en_a en_b vref refss pb nb nbc krias_bias
-Xea vin 0 refss inn n1 fold nref en_b pb krias_ea
-Xstage2 vin 0 n1 pg en_a pb krias_stage2
-Xeaf vin 0 pg fold n1 nref nbc krias_eaf
+Xcore vin 0 refss inn pg fold fold en_a en_b pb nbc krias_core
 Xpass vin 0 pg vout fb sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 krias_pass
 Iload vout 0 {iload}
 
@@ -32,9 +30,7 @@ Ibreak 0 fb dc 0 ac 0
 Xctrl_b vin 0 en trim3 trim2 trim1 trim0 en_a_b en_b_b sel3_b sel2_b sel1_b sel0_b
 + selb3_b selb2_b selb1_b selb0_b krias_ctrl
 Xbias_b vin 0 en_a_b en_b_b vref refss_b pb_b nb_b nbc_b krias_bias
-Xea_b vin 0 refss_b inn_b n1_b fold_b nref_b en_b_b pb_b krias_ea
-Xstage2_b vin 0 n1_b pg_b en_a_b pb_b krias_stage2
-Xeaf_b vin 0 pg_b fold_eaf n1_b nref_b nbc_b krias_eaf
+Xcore_b vin 0 refss_b inn_b pg_b fold_b fold_eaf en_a_b en_b_b pb_b nbc_b krias_core
 Xpass_b vin 0 pg_b vout_b fb_b sel3_b sel2_b sel1_b sel0_b selb3_b selb2_b selb1_b selb0_b
 + krias_pass
 Iload_b vout_b 0 {iload}

@@ -8,11 +8,14 @@ XMtl SL PB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=1
 XMtr SR PB VIN VIN sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair, W/L 100 near weak inversion, 25 um2 each for offset, wells on their sources
-XM1 FOLD INP SL SL sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=60.9 ps=71.05
-XM2 FOLDR INN SR SR sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=60.9 ps=71.05
+* 8 fingers, so that each half of the common-centroid row ends on a source
+XM1 FOLD INP SL SL sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=8 ad=7.25 as=9.06 pd=52.32 ps=65.4
+XM2 FOLDR INN SR SR sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=8 ad=7.25 as=9.06 pd=52.32 ps=65.4
 
 * degeneration, 2 x 12 kOhm, takes gm1 from 103 to about 45 uS at tt
-XRdeg SL SR VSS sky130_fd_pr__res_high_po w=0.69 l=51
+* two drawn halves, each 24.94 um so that with their heads they equal one 51 um body
+XRdega SL DM VSS sky130_fd_pr__res_high_po_0p69 l=24.94
+XRdegb DM SR VSS sky130_fd_pr__res_high_po_0p69 l=24.94
 
 * sink reference, 2 uA into a degenerated diode
 * the sinks drop 0.15 V on source resistors, which cuts their mismatch by about 2.7
@@ -66,9 +69,5 @@ XM10 OUT PBC DR VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 
 * clamp n1 while disabled
 XMclamp OUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* estimated wire loads
-Cw_out OUT VSS 10f
-Cw_fold FOLD VSS 10f
 
 .ends krias_ea

@@ -40,26 +40,49 @@ XRretb4 RRETB3 VSS VSS sky130_fd_pr__res_high_po w=1 l=28
 * Ck1 3.6 pF sets Ki = beta gm1 / (N Ck1) near 3 per us with gm1 = 45 uS
 * Rk = Rk1 + 1/gmk2 = 110 + 18 kOhm gives Kp near 1.3 at no load, which keeps
 * Z1 near 0.4 of the no-load crossover
-XRk1 PG K VSS sky130_fd_pr__res_high_po w=0.35 l=110
+* drawn as 4 strips of 26.77 um, which with their heads equal one 110 um body
+XRk1a PG K1 VSS sky130_fd_pr__res_high_po_0p35 l=26.77
+XRk1b K1 K2 VSS sky130_fd_pr__res_high_po_0p35 l=26.77
+XRk1c K2 K3 VSS sky130_fd_pr__res_high_po_0p35 l=26.77
+XRk1d K3 K VSS sky130_fd_pr__res_high_po_0p35 l=26.77
 XCk1 X K sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * load-tracking shunt across Rk1
 * a 1/108 sense copy of the pass device drives SNS through 600 kOhm, so SNS nears
-* VIN from about 0.5 mA. The shunt, W/L 1.25, then leaves 5 to 12 kOhm across Rk1
-* at 10 mA over the corners. A wider shunt costs undershoot at ss_cold, a narrower
-* one the 10 mA margin at ff_hot, where body effect at a high pg weakens it.
+* VIN from about 0.5 mA. The shunt, W/L 1.5, then leaves about 4 to 10 kOhm across
+* Rk1 at 10 mA over the corners. A wider shunt costs undershoot at ss_cold, a narrower
+* one the 10 mA margin at ff_hot, where body effect at a high pg weakens it. It was
+* widened from 1.25 when the drawn core's wiring took 6 degrees from that margin.
 * Its channel carries no DC current, so Mk1 DC current into FOLD does not follow the load.
 XMsense SNS PG VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XRsense SNS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=600
-XMshunt PG SNS K VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* drawn as 22 strips of 26.345 um, which with their heads equal one 600 um body
+XRsense1 SNS SN1 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense2 SN1 SN2 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense3 SN2 SN3 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense4 SN3 SN4 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense5 SN4 SN5 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense6 SN5 SN6 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense7 SN6 SN7 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense8 SN7 SN8 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense9 SN8 SN9 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense10 SN9 SN10 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense11 SN10 SN11 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense12 SN11 SN12 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense13 SN12 SN13 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense14 SN13 SN14 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense15 SN14 SN15 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense16 SN15 SN16 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense17 SN16 SN17 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense18 SN17 SN18 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense19 SN18 SN19 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense20 SN19 SN20 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense21 SN20 SN21 VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XRsense22 SN21 VSS VSS sky130_fd_pr__res_high_po_0p35 l=26.345
+XMshunt PG SNS K VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * damping leg on n1, 20 kOhm and 6.4 pF
 * 20 rather than 28 kOhm lowers the inner crossover at heavy load to keep its margin
-XRt N1 T VSS sky130_fd_pr__res_high_po w=0.35 l=21
+XRt N1 T VSS sky130_fd_pr__res_high_po_0p35 l=21
 XCt T VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=40
-
-* estimated wire loads, Ck1 bottom plate on K
-Cw_k K VSS 60f
-Cw_x X VSS 10f
 
 .ends krias_eaf

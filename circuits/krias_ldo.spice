@@ -5,9 +5,7 @@
 Xctrl VIN VSS EN TRIM3 TRIM2 TRIM1 TRIM0 EN_A EN_B SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0
 + krias_ctrl
 Xbias VIN VSS EN_A EN_B VREF REFSS PB NB NBC krias_bias
-Xea VIN VSS REFSS FB N1 FOLD NREF EN_B PB krias_ea
-Xstage2 VIN VSS N1 PG EN_A PB krias_stage2
-Xeaf VIN VSS PG FOLD N1 NREF NBC krias_eaf
+Xcore VIN VSS REFSS FB PG FOLD FOLD EN_A EN_B PB NBC krias_core
 Xpass VIN VSS PG VOUT FB SEL3 SEL2 SEL1 SEL0 SELB3 SELB2 SELB1 SELB0 krias_pass
 
 .ends krias_ldo
