@@ -41,7 +41,7 @@ typical: netlists layout
 # the shortest bench of each block at the crossings, outside CI
 # A run that misses a row or fails ends signoff sim with 1, which the page
 # records, so only a higher status stops the target.
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p $(CROSSING_RUNS)
 	@for bench in $(CROSSING_BENCHES); do \
 		start=$$(date +%s); \

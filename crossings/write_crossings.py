@@ -33,7 +33,16 @@ def read_config(path):
         bench, _, figure = row["figure"].partition(".")
         if bench in rows:
             rows[bench].append((row["name"], figure))
-    return {"name": config.get("name", pathlib.Path(path).stem), "corners": corners, "benches": benches, "rows": rows}
+    # cells simulated from an extracted layout: a layout key of their own or the library's
+    library = config.get("library", {})
+    cells = list(library.get("cells", []))
+    layouts = {cell: library.get("layout", "") for cell in cells}
+    for cell in config.get("cell", []):
+        if "layout" in cell:
+            layouts[cell["name"]] = cell["layout"]
+    drawn = [cell for cell in cells if layouts.get(cell)]
+    return {"name": config.get("name", pathlib.Path(path).stem), "corners": corners, "benches": benches, "rows": rows,
+            "cells": cells, "drawn": drawn}
 
 
 def parse_number(text, where):
@@ -63,6 +72,35 @@ def read_figures(path):
             raise CrossingError(f"{path}:{number}: garbled figure line {line.strip()!r}")
         figures.setdefault(match["name"], []).append(parse_number(value, f"{path}:{number}"))
     return figures
+
+
+def provenance(config):
+    """Which cells ran from an extracted layout and which from the schematic."""
+    if not config["drawn"]:
+        return "simulated on the schematic (no layout is extracted)"
+    schematic = [cell for cell in config["cells"] if cell not in config["drawn"]]
+    text = f"simulated with {', '.join(config['drawn'])} from the extracted layout"
+    if schematic:
+        text += f" and {', '.join(schematic)} from the schematic"
+    return text
+
+
+def check_netlists(log, netlists, config):
+    """The trailer names as schematic exactly the cells that have no layout."""
+    schematic = [cell for cell in config["cells"] if cell not in config["drawn"]]
+    if netlists == "Extracted netlists":
+        if schematic:
+            raise CrossingError(f"{log}: every netlist was extracted, but {', '.join(schematic)} has no layout")
+        return
+    match = re.match(r"^Schematic of (?P<names>.+?)(?: and (?P<more>\d+) more)?$", netlists)
+    if not match:
+        raise CrossingError(f"{log}: unreadable netlists {netlists!r}")
+    names = match["names"].split(", ")
+    wrong = [name for name in names if name not in schematic]
+    if wrong:
+        raise CrossingError(f"{log}: {', '.join(wrong)} ran from the schematic, but the configuration draws it")
+    if len(names) + int(match["more"] or 0) != len(schematic):
+        raise CrossingError(f"{log}: {netlists!r} does not name the {len(schematic)} schematic cells")
 
 
 def read_bench(runs, bench, config):
@@ -114,8 +152,7 @@ def read_bench(runs, bench, config):
     # Check the netlists and that every crossing ran at the same points
     if result["netlists"] is None:
         raise CrossingError(f"{log}: no line names the netlists simulated")
-    if not result["netlists"].startswith("Schematic of "):
-        raise CrossingError(f"{log}: runs were not on the schematic ({result['netlists']})")
+    check_netlists(log, result["netlists"], config)
     points = []
     for run in result["runs"]:
         points += [run["point"]] if run["point"] not in points else []
@@ -180,7 +217,7 @@ def render(config, results, revision):
     ])
     lines += [
         "",
-        f"Every figure on this page was simulated on the schematic (no layout is extracted) by `make crossings` "
+        f"Every figure on this page was {provenance(config)} by `make crossings` "
         f"on revision {revision}, with the configuration {config['name']}. The command of each bench is given with "
         "its table, and its decks and logs are left under build/crossings/.",
         "",

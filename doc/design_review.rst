@@ -119,9 +119,13 @@ and every figure below is from the schematic.
      - Second reading: a configuration of kind models never judges the drawn
        core, so DRC, LVS and the extracted phase margin would go unchecked.
      - high
-     - Not built yet. When the core is drawn it gets signoff/krias_core.toml of
-       kind analog with the phase margin and PSRR rows on the extracted core.
-     - signoff/pending (krias_core)
+     - The core is drawn by layout/krias_core.py. signoff/krias_core.toml, of
+       kind analog, runs DRC, LVS and extraction on it and holds the core's
+       inner margin on its extracted netlist. Every bench of
+       signoff/krias.toml, the phase margin and PSRR rows among them,
+       simulates that extracted netlist.
+     - ``signoff run signoff/krias_core.toml``; planted fault
+       sink_on_wrong_resistor must fail ``lvs``
    * - S3
      - Second reading: with gm1 near 16 uS every current-source mismatch is
        multiplied at the input, so the untrimmed offset can exceed the trim

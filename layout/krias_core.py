@@ -1142,7 +1142,8 @@ def picture(gds, png):
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1200, 800)
+    box = view.active_cellview().cell.dbbox()
+    view.save_image(png, 900, round(900 * box.height() / box.width()))
 
 
 def main(argv):

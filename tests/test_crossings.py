@@ -162,3 +162,31 @@ def test_crossing_params_match_the_limits():
     assert all(params == expected[0] for params in expected)
     for corner in crossings["corner"]:
         assert corner["params"] == expected[0], corner["name"]
+
+
+def test_extracted_cells_are_named(tmp_path):
+    runs = copy_case(tmp_path)
+    edit(runs / "krias_crossings.toml", 'cells = ["krias_pass"]',
+         'cells = ["krias_core", "krias_pass"]\n\n[[cell]]\nname = "krias_core"\nlayout = "build/gds/krias_core.gds"')
+    done, output = write_page(runs)
+    assert done.returncode == 0, done.stderr
+    page = output.read_text()
+    assert "simulated with krias_core from the extracted layout and krias_pass from the schematic" in page
+    assert "no layout is extracted" not in page
+
+
+def test_drawn_cell_run_from_schematic_fails(tmp_path):
+    runs = copy_case(tmp_path)
+    edit(runs / "krias_crossings.toml", 'cells = ["krias_pass"]',
+         'cells = ["krias_pass"]\nlayout = "build/gds/{cell}.gds"')
+    done, _ = write_page(runs)
+    assert done.returncode != 0
+    assert "krias_pass ran from the schematic, but the configuration draws it" in done.stderr
+
+
+def test_missing_schematic_cell_in_trailer_fails(tmp_path):
+    runs = copy_case(tmp_path)
+    edit(runs / "krias_crossings.toml", 'cells = ["krias_pass"]', 'cells = ["krias_pass", "krias_bias"]')
+    done, _ = write_page(runs)
+    assert done.returncode != 0
+    assert "does not name the 2 schematic cells" in done.stderr

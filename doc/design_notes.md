@@ -79,3 +79,24 @@ The shunt's source sits at pg with its body at VSS. At ff_hot and 0.5 mA pg is 1
 | 1.25, 600 kOhm | 59.4 and 52.2 deg | 50.4 deg | 238.1 mV |
 
 The last is kept. A wider shunt lowers Kp at heavy load at every corner, which helps the 10 mA margin at ff_hot but weakens the proportional response during the load step at ss_cold.
+
+## Extracted core lost 20 degrees of inner margin
+
+The first assembled core placed the error amplifier, stage 2 and the EAF network in a row under a routing channel. On its extracted netlist the core bench gave an inner margin of 43.8 degrees at tt and 41.6 degrees at ff_hot, both at 10 mA, against 63.5 and 62.1 on the schematic. The outer margin at ff_hot and 10 mA fell to 8.8 degrees (`signoff run signoff/krias.toml`). Removing the extracted capacitors net by net in copies of the bench's netlist showed the causes. The worst were n1 (43 fF, 17 of them in the channel) and the mirror gate MIRL (20 fF), each worth 4 to 5 degrees. Coupling from n1 to MIRL (2.8 fF), to PG (3.6 fF) and to PB (3 fF) acted through the gain of the stage behind it. Dummy fingers whose gates and outer strips sat on FOLD, FOLDR, DL, DR, X and PG cost another 3 to 6 degrees. The fixes are in layout/krias_core.py. The error amplifier was redrawn as one signal column, with the pair over the folding devices and the cascoded mirror under them. MIRL fell to 7.8 fF and OUT to 5.8 fF. The EAF network is mirrored above the other two blocks, so its FOLD, N1 and PG ports face theirs across the channel. Stage 2 is top-aligned with the error amplifier and takes OUT out on the far side from IN. The n1 track has a free track on each side. Only the input pair, the folding sinks, the tails, the Mk devices and the lvt cascodes of the EAF network keep dummies. With these changes, and before the shunt change below, the core bench gave 54.0 degrees at tt and 51.3 degrees at ff_hot at 10 mA on the extracted core.
+
+## Outer margin at ff_hot and 10 mA after the layout
+
+With the redrawn core the outer margin at ff_hot and 10 mA was 45.9 degrees, 6 degrees under the schematic. Removing every extracted capacitor gave back 4 degrees, and removing the remaining dummies 2 more, so no single net was left to shorten. The shunt across Rk1 was widened from W/L 1.25 to 1.5. This lowers Kp at 10 mA from 0.23 to 0.21 at ff_hot and gives 50.0 degrees there, while the core bench reads 52.1 degrees at tt and 49.4 degrees at ff_hot at 10 mA. Undershoot at ss_cold is 209 mV with the wider shunt (limit 250).
+
+## Untrimmed spread beyond the trim range on the extracted core
+
+On the extracted core, sample 12 of the trim bench at ss_cold ends 45.24 mV from 1.2 V at the default code, just outside the plus or minus 45 mV that the trim reaches, and the row untrimmed_in_range is missed. The spread itself did not grow. Its sigma over 20 samples is 18.6 mV at tt and 19.7 mV at ss_cold. On the schematic it was about 17.5 mV and its worst sample 31.7 mV, with a different draw for each device because the layout adds and splits devices. The spread is set by the Mk copy and the mirror load, as the design budget states. Each attempt below was run as `signoff sim signoff/krias.toml trim --corner tt` (and loop and loadstep at the three corners) on a copy of the project whose extracted netlist and schematic carried the change. The figures are the worst untrimmed sample at tt, 43.76 mV before any change.
+
+| Attempt | Worst sample at tt | Cost |
+| --- | --- | --- |
+| Mk1 and Mk2 at twice the area (W/L 14/1.4) | 41.67 mV | inner margin 44.6 degrees at tt and 0.5 mA, outer 45.7 at ff_hot and 10 mA |
+| Mk at twice the area, mirror load at twice the area (W/L 11.2/2.8) | 39.49 mV | inner margin 30.5 degrees, outer margin below zero at ff_hot and 10 mA |
+| gm1 raised 20% (degeneration strips 17.46 um), Ck1 raised 20% (46 x 46), shunt 1.5 or 1.8 | 37.22 mV | Kp at 10 mA up by 30%, outer margin 33 to 39 degrees at ff_hot and 10 mA |
+| every source resistor of the sinks and references at four times its area | 42.28 mV (43.73 at ss_cold) | none on the loop, four times the resistor area |
+
+Only the last keeps the margins, and it buys 1.5 mV. The row stays in signoff/pending with its figure until the offset terms can be cut without slowing the mirror or the node X.
