@@ -86,11 +86,13 @@ def provenance(config):
 
 
 def check_netlists(log, netlists, config):
-    """The trailer names as schematic exactly the cells that have no layout."""
+    """The trailer names as schematic only cells that have no layout.
+
+    A bench names just the cells that it used, so fewer may be named."""
     schematic = [cell for cell in config["cells"] if cell not in config["drawn"]]
     if netlists == "Extracted netlists":
-        if schematic:
-            raise CrossingError(f"{log}: every netlist was extracted, but {', '.join(schematic)} has no layout")
+        if not config["drawn"]:
+            raise CrossingError(f"{log}: the netlists were extracted, but the configuration draws no cell")
         return
     match = re.match(r"^Schematic of (?P<names>.+?)(?: and (?P<more>\d+) more)?$", netlists)
     if not match:
@@ -99,8 +101,8 @@ def check_netlists(log, netlists, config):
     wrong = [name for name in names if name not in schematic]
     if wrong:
         raise CrossingError(f"{log}: {', '.join(wrong)} ran from the schematic, but the configuration draws it")
-    if len(names) + int(match["more"] or 0) != len(schematic):
-        raise CrossingError(f"{log}: {netlists!r} does not name the {len(schematic)} schematic cells")
+    if len(names) + int(match["more"] or 0) > len(schematic):
+        raise CrossingError(f"{log}: {netlists!r} names more cells than the {len(schematic)} schematic ones")
 
 
 def read_bench(runs, bench, config):

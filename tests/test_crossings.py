@@ -184,9 +184,9 @@ def test_drawn_cell_run_from_schematic_fails(tmp_path):
     assert "krias_pass ran from the schematic, but the configuration draws it" in done.stderr
 
 
-def test_missing_schematic_cell_in_trailer_fails(tmp_path):
+def test_extracted_trailer_without_layout_fails(tmp_path):
     runs = copy_case(tmp_path)
-    edit(runs / "krias_crossings.toml", 'cells = ["krias_pass"]', 'cells = ["krias_pass", "krias_bias"]')
+    edit(runs / "loop.log", "Schematic of krias_pass;", "Extracted netlists;")
     done, _ = write_page(runs)
     assert done.returncode != 0
-    assert "does not name the 2 schematic cells" in done.stderr
+    assert "the netlists were extracted, but the configuration draws no cell" in done.stderr
