@@ -109,7 +109,7 @@ The sign-off corners pair the slow process with the cold end and the fast proces
 
     make crossings
 
-It runs biasstart, loop, passblock, trimsweep, func and dc once at each crossing of crossings/krias_crossings.toml, with `JOBS` cores (2 by default) for each `signoff sim`. The logs stay under build/crossings/, and crossings/write_crossings.py writes the figures to doc/crossings.md. It is not part of CI or of `make test`, and it took about 2 min with JOBS=3.
+It runs biasstart, loop, passblock, trimsweep, func and dc once at each crossing of crossings/krias_crossings.toml, with `JOBS` cores (2 by default) for each `signoff sim`. The logs stay under build/crossings/, and crossings/write_crossings.py writes the figures to doc/crossings.md. It is not part of CI or of `make test`, and on the extracted core it took about 2 min with JOBS=6.
 
 On 8 cores, on revision d7b545a in the work tree, `signoff run signoff/krias_core.toml` took 7 s and `signoff run signoff/krias.toml` took 307 s, of which its spec check took 300 s. The layout fault adds about 5 s to the first. The second starts about 190 ngspice runs, 120 of them in the 60 trim samples.
 

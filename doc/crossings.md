@@ -13,7 +13,7 @@ The sign-off corners pair the slow process with the cold end at 1.65 V and the f
 | sf | sf | 1.8 V | 27 C | typical |
 | fs | fs | 1.8 V | 27 C | typical |
 
-Every figure on this page was simulated on the schematic (no layout is extracted) by `make crossings` on revision 73cc527, with the configuration krias_crossings. The command of each bench is given with its table, and its decks and logs are left under build/crossings/.
+Every figure on this page was simulated with krias_core from the extracted layout and krias_bias, krias_pass, krias_ctrl from the schematic by `make crossings` on revision 9c02c22, with the configuration krias_crossings. The command of each bench is given with its table, and its decks and logs are left under build/crossings/.
 
 ## Summary
 
@@ -28,7 +28,7 @@ Every figure on this page was simulated on the schematic (no layout is extracted
 
 ## biasstart
 
-Command: `signoff sim crossings/krias_crossings.toml biasstart --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 3 --out build/crossings/biasstart`
+Command: `signoff sim crossings/krias_crossings.toml biasstart --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 6 --out build/crossings/biasstart`
 
 | Crossing | Point | Result | iref_ua | inb_ua | ivin_ua | refss_v | pb_v | nb_v | nbc_v |
 |---|---|---|---|---|---|---|---|---|---|
@@ -47,39 +47,39 @@ These rows were judged by signoff on the runs above:
 
 ## loop
 
-Command: `signoff sim crossings/krias_crossings.toml loop --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 3 --out build/crossings/loop`
+Command: `signoff sim crossings/krias_crossings.toml loop --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 6 --out build/crossings/loop`
 
 | Crossing | Point | Result | pm_deg | fc_hz | gm_db | inner_pm_deg |
 |---|---|---|---|---|---|---|
-| ss_hot | iload=0 | ran | 63.4 | 6.3182e+05 | 30.596 | 72.346 |
-| ss_hot | iload=0.0005 | ran | 65.742 | 2.6648e+06 | 17.847 | 59.072 |
-| ss_hot | iload=0.01 | ran | 63.941 | 9.4567e+06 | 8.8024 | 61.399 |
-| ff_hot_lowvin | iload=0 | ran | 63.396 | 1.0608e+06 | 27.709 | 69.782 |
-| ff_hot_lowvin | iload=0.0005 | ran | 64.059 | 3.9874e+06 | 15.471 | 61.626 |
-| ff_hot_lowvin | iload=0.01 | ran | 58.762 | 1.3359e+07 | 6.1176 | 60.683 |
-| ss_cold_lowrc | iload=0 | ran | 63.163 | 1.3355e+06 | 26.759 | 72.805 |
-| ss_cold_lowrc | iload=0.0005 | ran | 48.654 | 3.1672e+06 | 21.638 | 55.292 |
-| ss_cold_lowrc | iload=0.01 | ran | 61.849 | 1.1906e+07 | 9.6533 | 64.199 |
-| ff_hot_highrc | iload=0 | ran | 63.751 | 5.9648e+05 | 30.636 | 71.969 |
-| ff_hot_highrc | iload=0.0005 | ran | 66.219 | 3.1672e+06 | 14.893 | 63.711 |
-| ff_hot_highrc | iload=0.01 | ran | 54.666 | 1.0611e+07 | 6.6508 | 60.217 |
-| sf | iload=0 | ran | 63.665 | 8.4258e+05 | 29.198 | 71.59 |
-| sf | iload=0.0005 | ran | 55.064 | 2.5158e+06 | 21.359 | 52.106 |
-| sf | iload=0.01 | ran | 60.175 | 1.124e+07 | 8.6998 | 61.684 |
-| fs | iload=0 | ran | 63.313 | 8.4258e+05 | 28.945 | 71.539 |
-| fs | iload=0.0005 | ran | 64.457 | 3.5538e+06 | 15.562 | 61.695 |
-| fs | iload=0.01 | ran | 58.443 | 1.124e+07 | 7.1006 | 58.195 |
+| ss_hot | iload=0 | ran | 64.818 | 6.6927e+05 | 29.761 | 70.152 |
+| ss_hot | iload=0.0005 | ran | 65.787 | 2.6648e+06 | 17.502 | 54.409 |
+| ss_hot | iload=0.01 | ran | 63.18 | 1.0017e+07 | 7.7638 | 55.166 |
+| ff_hot_lowvin | iload=0 | ran | 64.975 | 1.1236e+06 | 25.814 | 67.114 |
+| ff_hot_lowvin | iload=0.0005 | ran | 65.004 | 3.9874e+06 | 14.111 | 53.78 |
+| ff_hot_lowvin | iload=0.01 | ran | 56.397 | 1.4989e+07 | 4.7459 | 53.347 |
+| ss_cold_lowrc | iload=0 | ran | 64.876 | 1.4984e+06 | 25.622 | 70.783 |
+| ss_cold_lowrc | iload=0.0005 | ran | 49.772 | 3.355e+06 | 20.382 | 49.812 |
+| ss_cold_lowrc | iload=0.01 | ran | 60.461 | 1.3359e+07 | 8.3552 | 58.047 |
+| ff_hot_highrc | iload=0 | ran | 66.035 | 6.6927e+05 | 28.349 | 69.371 |
+| ff_hot_highrc | iload=0.0005 | ran | 67.384 | 3.355e+06 | 13.224 | 58.989 |
+| ff_hot_highrc | iload=0.01 | ran | 52.68 | 1.1906e+07 | 4.8909 | 53.095 |
+| sf | iload=0 | ran | 65.741 | 9.454e+05 | 28.19 | 70.778 |
+| sf | iload=0.0005 | ran | 55.008 | 2.5158e+06 | 20.039 | 46.01 |
+| sf | iload=0.01 | ran | 59.981 | 1.1906e+07 | 7.4249 | 55.185 |
+| fs | iload=0 | ran | 64.928 | 8.9251e+05 | 27.616 | 69.086 |
+| fs | iload=0.0005 | ran | 65.313 | 3.5538e+06 | 14.718 | 54.684 |
+| fs | iload=0.01 | ran | 56.934 | 1.2611e+07 | 5.4737 | 51.2 |
 
 These rows were judged by signoff on the runs above:
 
 | Row | Verdict | Detail |
 |---|---|---|
-| phase_margin | met on the schematic | 48.6545 deg (at least 45) at ss_cold_lowrc iload=0.0005; 18 values from 48.654 to 66.219 |
-| inner_loop_margin | met on the schematic | 52.1059 deg (at least 45) at sf iload=0.0005; 18 values from 52.106 to 72.805 |
+| phase_margin | met on the schematic | 49.7717 deg (at least 45) at ss_cold_lowrc iload=0.0005; 18 values from 49.772 to 67.384 |
+| inner_loop_margin | met on the schematic | 46.0102 deg (at least 45) at sf iload=0.0005; 18 values from 46.01 to 70.783 |
 
 ## passblock
 
-Command: `signoff sim crossings/krias_crossings.toml passblock --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 3 --out build/crossings/passblock`
+Command: `signoff sim crossings/krias_crossings.toml passblock --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 6 --out build/crossings/passblock`
 
 | Crossing | Result | vout_code0 | vout_code1 | vout_code2 | vout_code3 | vout_code4 | vout_code5 | vout_code6 | vout_code7 | vout_code8 | vout_code9 | vout_code10 | vout_code11 | vout_code12 | vout_code13 | vout_code14 | vout_code15 | fb_code8_v | step_min_mv | step_max_mv | span_mv | pg_10ma_v | gmp_40ua_ms | gmp_500ua_ms | gmp_2ma_ms | gmp_10ma_ms | rop_40ua_kohm | rop_500ua_kohm | rop_2ma_kohm | rop_10ma_kohm | gain_40ua | gain_500ua | gain_2ma | gain_10ma | cpg_40ua_pf | cpg_500ua_pf | cpg_2ma_pf | cpg_10ma_pf | fb_rth_kohm | fb_c_ff | fb_pole_mhz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -99,37 +99,37 @@ These rows were judged by signoff on the runs above:
 
 ## trimsweep
 
-Command: `signoff sim crossings/krias_crossings.toml trimsweep --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 3 --out build/crossings/trimsweep`
+Command: `signoff sim crossings/krias_crossings.toml trimsweep --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 6 --out build/crossings/trimsweep`
 
 | Crossing | Result | vout_default_v | step_min_mv | step_max_mv | span_mv |
 |---|---|---|---|---|---|
-| ss_hot | ran | 1.2048 | 5.5962 | 6.4353 | 90.033 |
-| ff_hot_lowvin | ran | 1.2048 | 5.5965 | 6.4356 | 90.036 |
-| ss_cold_lowrc | ran | 1.2007 | 5.5775 | 6.4138 | 89.731 |
-| ff_hot_highrc | ran | 1.2045 | 5.5948 | 6.4337 | 90.01 |
-| sf | ran | 1.2034 | 5.5899 | 6.428 | 89.93 |
-| fs | ran | 1.2033 | 5.5893 | 6.4273 | 89.921 |
+| ss_hot | ran | 1.2047 | 5.5959 | 6.4349 | 90.027 |
+| ff_hot_lowvin | ran | 1.205 | 5.5976 | 6.4369 | 90.055 |
+| ss_cold_lowrc | ran | 1.2013 | 5.5804 | 6.4171 | 89.778 |
+| ff_hot_highrc | ran | 1.2041 | 5.5932 | 6.4318 | 89.984 |
+| sf | ran | 1.2037 | 5.5913 | 6.4296 | 89.953 |
+| fs | ran | 1.203 | 5.588 | 6.4258 | 89.9 |
 
 These rows were judged by signoff on the runs above:
 
 | Row | Verdict | Detail |
 |---|---|---|
-| trim_step_min | met on the schematic | 5.57747 mV (at least 4.5) at ss_cold_lowrc; 6 values from 5.5775 to 5.5965 |
-| trim_step_max | met on the schematic | 6.43558 mV (at most 7.5) at ff_hot_lowvin; 6 values from 6.4138 to 6.4356 |
-| trim_span | met on the schematic | 89.7309 mV (at least 80, at most 100) at ss_cold_lowrc; 6 values from 89.731 to 90.036 |
+| trim_step_min | met on the schematic | 5.58039 mV (at least 4.5) at ss_cold_lowrc; 6 values from 5.5804 to 5.5976 |
+| trim_step_max | met on the schematic | 6.43689 mV (at most 7.5) at ff_hot_lowvin; 6 values from 6.4171 to 6.4369 |
+| trim_span | met on the schematic | 89.7778 mV (at least 80, at most 100) at ss_cold_lowrc; 6 values from 89.778 to 90.055 |
 
 ## func
 
-Command: `signoff sim crossings/krias_crossings.toml func --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 3 --out build/crossings/func`
+Command: `signoff sim crossings/krias_crossings.toml func --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 6 --out build/crossings/func`
 
 | Crossing | Result | voff | ioff | off_mv | off_ua | vdefault | vout_v | vtop | vback | code_move_mv | code_return_mv | voff_end | ioff_end |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | ran | 1.7459e-07 | -4.1565e-10 | 0.00017459, 0.00011 | 0.00041565, 0.057727 | 1.2048 | 1.2048 | 1.2485 | 1.2048 | 43.696 | 0 | 1.1e-07 | -5.7727e-08 |
-| ff_hot_lowvin | ran | 1.5535e-07 | -2.2344e-09 | 0.00015535, 0.0001171 | 0.0022344, 0.06023 | 1.2048 | 1.2048 | 1.2485 | 1.2048 | 43.697 | 0 | 1.171e-07 | -6.023e-08 |
-| ss_cold_lowrc | ran | 7.8999e-08 | -2.0321e-10 | 7.8999e-05, 6.0019e-05 | 0.00020321, 0.02457 | 1.2007 | 1.2007 | 1.2443 | 1.2007 | 43.549 | 0 | 6.0019e-08 | -2.457e-08 |
-| ff_hot_highrc | ran | 2.1393e-07 | -2.5425e-09 | 0.00021393, 0.00018198 | 0.0025425, 0.079185 | 1.2045 | 1.2045 | 1.2481 | 1.2045 | 43.685 | 0 | 1.8198e-07 | -7.9185e-08 |
-| sf | ran | 1.1152e-07 | -2.7569e-10 | 0.00011152, 7.1762e-05 | 0.00027569, 0.027513 | 1.2034 | 1.2034 | 1.247 | 1.2034 | 43.646 | 0 | 7.1762e-08 | -2.7513e-08 |
-| fs | ran | 1.065e-07 | -6.0232e-10 | 0.0001065, 9.3454e-05 | 0.00060232, 0.067547 | 1.2033 | 1.2033 | 1.2469 | 1.2033 | 43.642 | 0 | 9.3454e-08 | -6.7547e-08 |
+| ss_hot | ran | 1.3062e-07 | -5.1363e-10 | 0.00013062, 0.00010894 | 0.00051364, 0.055523 | 1.2047 | 1.2047 | 1.2484 | 1.2047 | 43.693 | 0 | 1.0894e-07 | -5.5523e-08 |
+| ff_hot_lowvin | ran | 1.2336e-07 | -2.3764e-09 | 0.00012336, 0.0001168 | 0.0023764, 0.059739 | 1.2051 | 1.205 | 1.2488 | 1.2051 | 43.706 | 0 | 1.168e-07 | -5.9739e-08 |
+| ss_cold_lowrc | ran | 8.2078e-08 | -2.2754e-10 | 8.2078e-05, 5.1776e-05 | 0.00022754, 0.023913 | 1.2013 | 1.2013 | 1.2449 | 1.2013 | 43.572 | 0 | 5.1776e-08 | -2.3913e-08 |
+| ff_hot_highrc | ran | 1.8435e-07 | -2.6825e-09 | 0.00018435, 0.00018164 | 0.0026825, 0.076648 | 1.2041 | 1.2041 | 1.2478 | 1.2041 | 43.672 | 0 | 1.8164e-07 | -7.6648e-08 |
+| sf | ran | 1.1513e-07 | -3.0115e-10 | 0.00011513, 6.4746e-05 | 0.00030115, 0.028441 | 1.2037 | 1.2037 | 1.2474 | 1.2037 | 43.657 | 0 | 6.4746e-08 | -2.8441e-08 |
+| fs | ran | 1.0452e-07 | -6.9165e-10 | 0.00010452, 9.2782e-05 | 0.00069165, 0.062069 | 1.203 | 1.203 | 1.2466 | 1.203 | 43.631 | 0 | 9.2782e-08 | -6.207e-08 |
 
 A figure that the deck prints more than once shows every value in print order.
 
@@ -137,25 +137,25 @@ These rows were judged by signoff on the runs above:
 
 | Row | Verdict | Detail |
 |---|---|---|
-| regulation_corners | met on the schematic | 1.20481 V (at least 1.155, at most 1.245) at ff_hot_lowvin; 6 values from 1.2007 to 1.2048 |
-| disabled_output | met on the schematic | 0.000213929 mV (at most 50) at ff_hot_highrc; 12 values from 6.0019e-05 to 0.00021393 |
-| disabled_current | met on the schematic | 0.0791853 uA (at most 1) at ff_hot_highrc; 12 values from 0.00020321 to 0.079185 |
+| regulation_corners | met on the schematic | 1.20505 V (at least 1.155, at most 1.245) at ff_hot_lowvin; 6 values from 1.2013 to 1.205 |
+| disabled_output | met on the schematic | 0.000184351 mV (at most 50) at ff_hot_highrc; 12 values from 5.1776e-05 to 0.00018435 |
+| disabled_current | met on the schematic | 0.0766476 uA (at most 1) at ff_hot_highrc; 12 values from 0.00022754 to 0.076648 |
 
 ## dc
 
-Command: `signoff sim crossings/krias_crossings.toml dc --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 3 --out build/crossings/dc`
+Command: `signoff sim crossings/krias_crossings.toml dc --corner ss_hot,ff_hot_lowvin,ss_cold_lowrc,ff_hot_highrc,sf,fs -j 6 --out build/crossings/dc`
 
 | Crossing | Result | vout_noload_v | vout_full_v | loadreg_mv_ma |
 |---|---|---|---|---|
-| ss_hot | ran | 1.2048 | 1.2047 | 0.0046211 |
-| ff_hot_lowvin | ran | 1.2048 | 1.2048 | 0.0072294 |
-| ss_cold_lowrc | ran | 1.2007 | 1.2007 | 0.0032517 |
-| ff_hot_highrc | ran | 1.2045 | 1.2044 | 0.0038636 |
-| sf | ran | 1.2034 | 1.2034 | 0.0028896 |
-| fs | ran | 1.2033 | 1.2032 | 0.0030669 |
+| ss_hot | ran | 1.2047 | 1.2047 | 0.0034804 |
+| ff_hot_lowvin | ran | 1.2051 | 1.205 | 0.0051575 |
+| ss_cold_lowrc | ran | 1.2013 | 1.2013 | 0.0019905 |
+| ff_hot_highrc | ran | 1.2041 | 1.2041 | 0.0023467 |
+| sf | ran | 1.2037 | 1.2037 | 0.0018794 |
+| fs | ran | 1.203 | 1.203 | 0.0018179 |
 
 These rows were judged by signoff on the runs above:
 
 | Row | Verdict | Detail |
 |---|---|---|
-| load_regulation | met on the schematic | 0.00722937 mV/mA (at most 0.5) at ff_hot_lowvin; 6 values from 0.0028896 to 0.0072294 |
+| load_regulation | met on the schematic | 0.00515749 mV/mA (at most 0.5) at ff_hot_lowvin; 6 values from 0.0018179 to 0.0051575 |
