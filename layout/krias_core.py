@@ -1,9 +1,4 @@
-"""Draw the KRIAS core (error amplifier, EAF network, second stage) as krias_core.
-
-Run with $PYTHON_EXE (klayout.db): python layout/krias_core.py [OUT.gds]
-It writes build/gds/krias_core.gds by default. Lengths are in um; the kit's
-GDS layers are named below.
-"""
+"""KRIAS core layout."""
 
 import sys
 
