@@ -46,12 +46,6 @@ def label(cell, layer, x, y, text):
 
 # vias: a cut with the pads the rules ask of the layers on both sides
 
-def mcon(cell, x, y):
-    square(cell, "mcon", x, y, 0.17)
-    rect(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-    rect(cell, "met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
-
-
 def via1(cell, x, y):
     square(cell, "via1", x, y, 0.15)
     rect(cell, "met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
@@ -84,9 +78,6 @@ def wire(cell, layer, points, width):
     for (x1, y1), (x2, y2) in zip(points, points[1:]):
         h = width / 2
         rect(cell, layer, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
-
-
-WIDTH = {"li": 0.17, "met1": 0.23, "met2": 0.3, "met3": 0.4, "met4": 0.4}
 
 
 def centres(lo, hi, size, pitch, margin):
@@ -143,7 +134,6 @@ class Mos:
         rect(cell, imp, x0 - 0.125, y0 - 0.125, self.x1 + 0.125, y0 + w + 0.125)
         gates = [x0 + SD + k * pitch for k in range(len(fingers))]
         active = [x for x, on in zip(gates, fingers) if on]
-        self.gates = active
         if lvt:
             rect(cell, "lvtn", x0 + SD - 0.18, y0 - 0.18, self.x1 - SD + 0.18, y0 + w + 0.18)
         # gate comb: a poly bar under the strip, contacted under the fingers
@@ -166,12 +156,12 @@ class Mos:
         # strips: licons, li, mcons and met1 up to the strap of their net
         self.strap_y = {net: y0 + w + 0.75 + k * TRACK for k, net in enumerate(straps)}
         self.strips = []
+        ys = centres(y0, y0 + w, 0.17, 0.34, 0.06)
+        ms = centres(y0, y0 + w, 0.17, 0.36, 0.06)
         for i, net in enumerate(sd):
             cx = x0 + SD / 2 + i * pitch
-            ys = centres(y0, y0 + w, 0.17, 0.34, 0.06)
             for y in ys:
                 square(cell, "licon", cx, y, 0.17)
-            ms = centres(y0, y0 + w, 0.17, 0.36, 0.06)
             for y in ms:
                 square(cell, "mcon", cx, y, 0.17)
             rect(cell, "li", cx - 0.085, min(ys[0] - 0.165, ms[0] - 0.085), cx + 0.085, max(ys[-1] + 0.165, ms[-1] + 0.085))
@@ -216,14 +206,15 @@ class FlippedMos:
         for index in set(IDX.values()):
             cell.shapes(index).insert(scratch.shapes(index), mirror)
         LAYOUT.delete_cell(scratch.cell_index())
+        self.mos = mos
         self.x0, self.x1, self.strips = x0, mos.x1, mos.strips
         self.gate_x, self.gate_y = mos.gate_x, axis - mos.gate_y
         self.strap_y = {net: axis - y for net, y in mos.strap_y.items()}
         self.top, self.bottom = axis - mos.bottom, axis - mos.top
 
     def strap(self, net):
-        xs = [x for x, strip in self.strips if strip == net]
-        return min(xs) - 0.16, max(xs) + 0.16, self.strap_y[net]
+        left, right, _ = self.mos.strap(net)
+        return left, right, self.strap_y[net]
 
     def gate(self):
         return (self.gate_x[0] + self.gate_x[1]) / 2, self.gate_y
@@ -242,7 +233,8 @@ class Resistors:
         x = x0
         hi_end = 0
         for w, body in strips:
-            lo, hi = y0 - body / 2, y0 + body / 2
+            lo = g(y0 - body / 2)
+            hi = lo + body
             rect(cell, "poly", x, lo - 2.08, x + w, hi + 2.08)
             rect(cell, "polyres", x, lo, x + w, hi)
             rect(cell, "npc", x - 0.095, lo - 2.175, x + w + 0.095, hi + 2.175)
@@ -401,16 +393,6 @@ def draw_ea():
         rect(cell, "met1", min(x, m.gate_x[0]) - 0.115, m.gate_y - 0.145, max(x, m.gate_x[1]) + 0.115, m.gate_y + 0.145)
         rect(cell, "met1", x - 0.115, m.gate_y, x + 0.115, m.y0 + m.w / 2)
 
-    def ring(x1, y1, x2, y2, kind):
-        """A tap ring, its far edges nudged so that its centre stays on the grid.
-
-        tap_ring centres its contacts on the box, and a centre on a 2.5 nm point
-        leaves them 0.165 um wide."""
-        x2 += 0.005 * (round((x1 + x2) / 0.005) % 2)
-        y2 += 0.005 * (round((y1 + y2) / 0.005) % 2)
-        tap_ring(cell, x1, y1, x2, y2, kind)
-        return (x1, y1, x2, y2)
-
     def plate_tab(x, y_plate, y_via):
         """Take a MIM top plate out on met4 to a via3 and via2 clear of capm."""
         rect(cell, "met4", x - 0.25, y_plate, x + 0.25, y_via + 0.25)
@@ -454,7 +436,9 @@ def draw_ea():
     b = FlippedMos(cell, a1.x1 + 3.1, axis, "p", 6.25, 0.5,
                    ["SR", "FOLDR", "SR", "FOLDR", "SR", "FOLDR", "SR", "FOLDR", "SR"], ["FOLDR", "SR"], lvt=True)
     a2 = FlippedMos(cell, b.x1 + 3.1, axis, "p", 6.25, 0.5, ["SL", "FOLD", "SL", "FOLD", "SL"], ["FOLD", "SL"], lvt=True)
-    islands = [ring(m.x0 - 0.7, m.bottom - 0.65, m.x1 + 0.7, axis + 1.3, "n") for m in (a1, b, a2)]
+    islands = [(m.x0 - 0.7, m.bottom - 0.65, m.x1 + 0.7, axis + 1.3) for m in (a1, b, a2)]
+    for island in islands:
+        tap_ring(cell, *island, "n")
     via1(cell, a1.x1 + 0.555, a1.strap_y["SL"])
     hline("met2", a1.strap_y["SL"], a1.strap("SL")[1], a1.x1 + 0.555)
     via1(cell, a2.x0 - 0.555, a2.strap_y["SL"])
@@ -472,7 +456,8 @@ def draw_ea():
     out_x = pair_x + 28.5
     nref_x = pair_x + 26.2
     clamp = Mos(cell, out_x - 0.145, y3 + 3.5, "n", 0.5, 0.15, ["OUT", "VSS"], ["OUT", "VSS"], dummies=False)
-    nring = ring(m3.x0 - 0.7, y3 - 1.3, clamp.x1 + 0.7, m3.top + 0.65, "p")
+    nring = (m3.x0 - 0.7, y3 - 1.3, clamp.x1 + 0.7, m3.top + 0.65)
+    tap_ring(cell, *nring, "p")
 
     # place the cascodes XM9/XM10 side by side, each drain under the drain of its folding cascode
     m9 = Mos(cell, m5.x0 - 1.29, y9, "p", 4, 1, ["DL", "MIRL", "DL"], ["DL", "MIRL"], lvt=True, dummies=False)
@@ -483,20 +468,23 @@ def draw_ea():
     # One 8 um finger a side keeps the MIRL comb half as long as two fingers would.
     # The end strips are then DL and DR, so the mirror takes no dummies.
     mirror = FlippedMos(cell, m9.x0, y78, "p", 8, 2, ["DL", "VIN", "DR"], ["DL", "DR", "VIN"], lvt=True, dummies=False)
-    pring = ring(pbc.x0 - 0.7, pmos_floor, m10.x1 + 0.7, m9.top + 0.65, "n")
+    pring = (pbc.x0 - 0.7, pmos_floor, m10.x1 + 0.7, m9.top + 0.65)
+    tap_ring(cell, *pring, "n")
 
     # place the bias devices in the corner under the sinks (XMpbcn, XMnref, XMnbc from the top)
     bias_x = m3.x0 - 0.2
     nbc = Mos(cell, bias_x, 27.0, "n", 0.42, 8, ["VSS", "NBC"], ["NBC", "VSS"], dummies=False)
     nref = Mos(cell, bias_x, nbc.top + 1.3, "n", 1, 2, ["SNREF", "NREF"], ["SNREF", "NREF"], dummies=False)
     pbcn = Mos(cell, bias_x, nref.top + 1.3, "n", 1, 2, ["SPBC", "PBC"], ["SPBC", "PBC"], dummies=False)
-    bias_ring = ring(bias_x - 0.7, nbc.y0 - 1.3, nbc.x1 + 0.7, pbcn.top + 0.65, "p")
+    bias_ring = (bias_x - 0.7, nbc.y0 - 1.3, nbc.x1 + 0.7, pbcn.top + 0.65)
+    tap_ring(cell, *bias_ring, "p")
 
     # place the PB units in one row (tails XMtl/XMtr side by side, XMref and XMnbcp at the ends, dummies outside)
     tails = Mos(cell, 2.0, tails_y, "p", 2, 2,
                 ["NREF", "VIN", "SR", "VIN", "SR", "VIN", "SL", "VIN", "SL", "VIN", "NBC"],
                 ["VIN", "SL", "SR", "NBC", "NREF"])
-    tails_ring = ring(tails.x0 - 0.7, tails.y0 - 1.3, tails.x1 + 0.7, tails.top + 0.65, "n")
+    tails_ring = (tails.x0 - 0.7, tails.y0 - 1.3, tails.x1 + 0.7, tails.top + 0.65)
+    tap_ring(cell, *tails_ring, "n")
 
     # join FOLD (a1 straight down to XM3, a link under the pair to a2 and XM5)
     fold_x = m3.strips[2][0]
@@ -764,17 +752,14 @@ EAF_LEG = {"X": 25.2, "K": 27.2}
 
 
 class EafResistors:
-    """Rows of res_high_po strips side by side in one p ring, indexed as one row.
-
-    A 26.345 um body has its half length off the 5 nm grid, so that row is centred
-    2.5 nm higher than the others to keep its heads and contacts on the grid."""
+    """Rows of res_high_po strips side by side in one p ring, indexed as one row."""
 
     def __init__(self, cell, x0, y0, groups):
         self.index = []
         rows = []
         x = x0
-        for strips, lift in groups:
-            row = Resistors(cell, x, y0 + lift, strips)
+        for strips in groups:
+            row = Resistors(cell, x, y0, strips)
             self.index += [(row, k) for k in range(len(strips))]
             rows.append(row)
             x = row.x1 + Resistors.GAP
@@ -816,7 +801,7 @@ def draw_eaf():
 
     # place the resistor row under Ct
     # sink chains side by side in sink order, then Rk1 under Mshunt, Rsense, Rt
-    groups = [([(1, 28)] * 12 + [(0.35, 26.77)] * 4, 0), ([(0.35, 26.345)] * 22, 0.0025), ([(0.35, 21)], 0)]
+    groups = [[(1, 28)] * 12 + [(0.35, 26.77)] * 4, [(0.35, 26.345)] * 22, [(0.35, 21)]]
     resistors = EafResistors(cell, 34.59, 17.08, groups)
     rkb, rreta, rretb, rk_pg, rk_k, rsense_sns, rt = 0, 4, 8, 12, 15, 37, 38
 
