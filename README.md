@@ -51,7 +51,7 @@ In this revision every analog block is hand-written SPICE in transistors and the
 
 ## Results
 
-Every figure below comes from `signoff run signoff/krias.toml` on revision d7b545a, with the core simulated from its extracted layout (Magic, capacitance only) and the bias, pass and control blocks from their schematics, at the corners tt (1.8 V, 27 C), ss_cold (1.65 V, -40 C) and ff_hot (1.95 V, 85 C). The worst figure is given with its corner. The core's own row comes from `signoff run signoff/krias_core.toml` on the same revision.
+Every figure below comes from `signoff run signoff/krias.toml` inside `.ci/run` on a clean clone of revision 6448d6d, with the core simulated from its extracted layout (Magic, capacitance only) and the bias, pass and control blocks from their schematics, at the corners tt (1.8 V, 27 C), ss_cold (1.65 V, -40 C) and ff_hot (1.95 V, 85 C). The worst figure is given with its corner. The core's own row comes from `signoff run signoff/krias_core.toml` on the same revision.
 
 | Row | Limit | Worst figure | Where | Status |
 | --- | --- | --- | --- | --- |
@@ -62,9 +62,9 @@ Every figure below comes from `signoff run signoff/krias.toml` on revision d7b54
 | PSRR at 1 MHz, 10 mA (stretch) | at least 20 dB | 20.2 dB | ss_cold | met |
 | Undershoot, 0.5 to 10 mA, 1 us edges | at most 250 mV | 209 mV | ss_cold | met |
 | Overshoot on release | at most 250 mV | 168 mV | ss_cold | met |
-| Output after one-point trim | within 15 mV | -6.6 mV | ss_cold, sample 13 | met |
-| Untrimmed error inside the trim range (project row) | within 45 mV | 45.24 mV | ss_cold, sample 12 | missed, pending |
-| Untrimmed output error, 3 sigma (stretch) | reported | 60.7 mV | ss_cold | reported |
+| Output after one-point trim | within 15 mV | -7.1 mV | ss_cold, sample 12 | met |
+| Untrimmed error inside the trim range (project row) | within 45 mV | 32.6 mV | ss_cold, sample 19 | met |
+| Untrimmed output error, 3 sigma (stretch) | reported | 42.2 mV | ss_cold | reported |
 | Trim step, smallest and largest | 4.5 to 7.5 mV | 5.57 and 6.44 mV | ss_cold, ff_hot | met |
 | Trim span, code 0 to 15 | 80 to 100 mV | 89.7 mV | ss_cold | met |
 | Load regulation | at most 0.5 mV/mA | 0.0041 mV/mA | ff_hot | met |
@@ -81,7 +81,7 @@ Every figure below comes from `signoff run signoff/krias.toml` on revision d7b54
 | Output with EN low (project row) | at most 50 mV | 0.0002 mV | ff_hot | met |
 | VIN current with EN low (project row) | at most 1 uA | 0.062 uA | ff_hot | met |
 
-The untrimmed spread did not grow with the layout, but the extracted netlist draws a new set of mismatch samples, and one of them ends 0.24 mV outside the trim range. doc/design_notes.md records the attempts to narrow the spread and what each cost in phase margin. The row stands in signoff/pending with its figure. The behavioural model and the RTL of krias_ctrl with its flow are not built yet. Every row that is not met or not built stands in signoff/pending with its reason, and the sign-off prints it on every run. The FB resistance and capacitance exceed their budget at two of the crossings in doc/crossings.md, and both cases stand in signoff/pending. doc/design_budget.md sets the hand figures of the loop beside the schematic's bench figures at each load and corner.
+The untrimmed row is met on this set of mismatch samples only. Each extraction that renumbers the devices draws a new set, and on the previous one (revision d7b545a) the worst sample was 45.24 mV with a sigma of 19.7 mV at ss_cold. With 20 samples a corner the row can miss again, and doc/design_notes.md records the attempts to narrow the spread and what each cost in phase margin. The behavioural model and the RTL of krias_ctrl with its flow are not built yet. Every row that is not met or not built stands in signoff/pending with its reason, and the sign-off prints it on every run. The FB resistance and capacitance exceed their budget at two of the crossings in doc/crossings.md, and both cases stand in signoff/pending. doc/design_budget.md sets the hand figures of the loop beside the schematic's bench figures at each load and corner.
 
 ## Layout
 
@@ -111,7 +111,7 @@ The sign-off corners pair the slow process with the cold end and the fast proces
 
 It runs biasstart, loop, passblock, trimsweep, func and dc once at each crossing of crossings/krias_crossings.toml, with `JOBS` cores (2 by default) for each `signoff sim`. The logs stay under build/crossings/, and crossings/write_crossings.py writes the figures to doc/crossings.md. It is not part of CI or of `make test`, and on the extracted core it took about 2 min with JOBS=6.
 
-On 8 cores, on revision d7b545a in the work tree, `signoff run signoff/krias_core.toml` took 7 s and `signoff run signoff/krias.toml` took 307 s, of which its spec check took 300 s. The layout fault adds about 5 s to the first. The second starts about 190 ngspice runs, 120 of them in the 60 trim samples.
+On 8 cores, in the `.ci/run` of revision 6448d6d, the checks of `signoff run signoff/krias_core.toml` took 19 s together (3 s of them the layout fault), and the spec check of `signoff run signoff/krias.toml` took 351 s. The second starts about 190 ngspice runs, 120 of them in the 60 trim samples.
 
 ## Project layout
 
