@@ -14,8 +14,11 @@ CROSSING_RUNS := build/crossings
 
 all: netlists layout typical
 
+include rtl/rtl.mk
+include curves/curves.mk
+
 # regenerate the typed netlists from their scripts
-netlists: circuits/krias_pass.spice
+netlists: circuits/krias_pass.spice build/rtl/krias_ctrl.spice
 
 circuits/krias_pass.spice: circuits/krias_pass.py
 	$(PYTHON) circuits/krias_pass.py

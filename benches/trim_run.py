@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from krias import points, trim  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CONDITIONS = [(vin, load, temp) for temp in (-40, 27, 85) for vin in (1.65, 1.95) for load in (0.0, 10e-3)]
+CONDITIONS = trim.CONDITIONS
 
 DUT = """
 * supply, reference and pins

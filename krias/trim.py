@@ -13,6 +13,10 @@ CODES = 16
 BOTTOM_OHM = 15000.0
 SEGMENT_OHM = 75.0
 
+# measurement point and the conditions that a trimmed part must hold: VIN (V), load (A), temperature (C)
+TRIM_POINT = (1.8, 1e-3, 27)
+CONDITIONS = [(vin, load, temp) for temp in (-40, 27, 85) for vin in (1.65, 1.95) for load in (0.0, 10e-3)]
+
 _FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 

@@ -1,0 +1,41 @@
+KRIAS output noise curve
+.param iload=0
+
+* supply, reference and pins
+Vin vin 0 dc {vdd} ac 0
+Vref vref_src 0 {vref}
+Rref vref_src vref {rref}
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vtrim_hi trim_hi 0 {vdd}
+Rtrim3 trim_hi trim3 1k
+Rtrim2 0 trim2 1k
+Rtrim1 0 trim1 1k
+Rtrim0 0 trim0 1k
+
+* regulator and load
+.include $ROOT/circuits/krias_ldo.spice
+Xldo vin 0 vout vref en trim3 trim2 trim1 trim0 krias_ldo
+Iload vout 0 {iload}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vo = v(vout)
+let drive = v(vin) - v(xldo.pb)
+let bad = (drive lt 0.5) or (abs(vo - 1.2) gt 0.012)
+if bad
+  echo "operating point check failed: vout $&vo V, PB drive $&drive V"
+  quit 1
+end
+echo "vout_v = $&vo"
+echo "drive_v = $&drive"
+
+* density from 10 Hz to 10 MHz
+noise v(vout) vin dec 50 10 1e7
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+.end
