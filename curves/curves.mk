@@ -21,5 +21,6 @@ curves: netlists layout $(VENV)/bin/pytest
 	run trimsweep --corner tt,ss_cold,ff_hot; \
 	run startup --corner tt $(CURVE_LOADS); \
 	run noise --corner tt $(CURVE_LOADS); \
+	run model --corner tt; \
 	echo "== runs took $$(( $$(date +%s) - start )) s"
 	$(VENV)/bin/python curves/plot_curves.py $(CURVE_RUNS) doc --revision "$$(git describe --always --dirty)"

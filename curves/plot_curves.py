@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from krias import curves  # noqa: E402
+from krias import curves, model  # noqa: E402
 
 NOTE = "extracted core, schematic bias, pass and control"
 LOADS = (0.0, 1e-2)
@@ -191,8 +191,20 @@ def plot_loadstep(runs, output):
                  f"and {1e6 * settle_release:.2f} us after the release", [run])
 
 
+def model_parameters(runs):
+    """Parameters that the model bench took from the block runs at tt."""
+    path = runs / "model" / "spec" / "model" / "tt" / "parameters.json"
+    try:
+        parameters = model.load_parameters(path)
+    except model.ModelError as error:
+        raise curves.CurveError(str(error)) from None
+    print(f"read {path}", flush=True)
+    return parameters
+
+
 def plot_psrr(runs, output):
     figure, axis = output.figure()
+    parameters = model_parameters(runs)
     used, figures = [], []
     for iload in LOADS:
         run = find_run(runs, "psrr", "tt", iload)
@@ -202,8 +214,14 @@ def plot_psrr(runs, output):
         at_1m = curves.value_at(frequency, rejection, 1e6)
         line, = axis.semilogx(frequency, rejection, label=load_label(iload))
         axis.plot([1e4, 1e6], [at_10k, at_1m], "o", color=line.get_color(), markersize=4)
+
+        # the model's prediction from the same corner's block runs, dashed
+        predicted = model.psrr_db(frequency, parameters[f"{1000 * iload:g}mA"])
+        axis.semilogx(frequency, predicted, "--", color=line.get_color(), linewidth=0.9,
+                      label=f"{load_label(iload)}, model")
         used.append(run)
-        figures.append(f"{at_10k:.1f} dB at 10 kHz and {at_1m:.1f} dB at 1 MHz ({load_label(iload)})")
+        figures.append(f"{at_10k:.1f} dB at 10 kHz and {at_1m:.1f} dB at 1 MHz ({load_label(iload)}), "
+                       f"model {curves.value_at(frequency, predicted, 1e4):.1f} dB at 10 kHz")
     axis.set_xlim(100, 1e8)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")

@@ -13,7 +13,7 @@ BOLTZMANN = 1.380649e-23
 # every section and key that a parameter file must hold
 SECTIONS = {
     "pass": ("gmp", "g_in", "g_out", "cout", "beta", "rdiv", "rfb", "cfb"),
-    "controller": ("gm1", "nck1", "rk_over_n", "a0", "a2", "f2_hz", "e0", "fe_hz"),
+    "controller": ("gm1", "nck1", "rk_over_n", "a0", "a2", "f2_hz", "e0", "fe_hz", "fp_hz"),
 }
 LOADS = ("0mA", "10mA")
 MISMATCH = ("gm1", "gm_pair", "sigma_vt_pair", "i_tail", "i_sink", "i_mirror", "i_eaf", "sigma_tail",
@@ -89,8 +89,9 @@ def controller_gain(s, controller):
 
 
 def supply_error(s, controller):
-    """Input-referred share of VIN that the error amplifier and bias pass on, with its zero."""
-    return controller["e0"] * (1 + s / (2 * math.pi * controller["fe_hz"]))
+    """Input-referred share of VIN that the error amplifier and bias pass on, with its zero and pole."""
+    zero = 1 + s / (2 * math.pi * controller["fe_hz"])
+    return controller["e0"] * zero / (1 + s / (2 * math.pi * controller["fp_hz"]))
 
 
 def feedback_factor(s, passblock):

@@ -10,6 +10,11 @@ import numpy as np
 INTEGRATOR_BAND = (1e3, 1e4)
 SUPPLY_BAND = (100.0, 1e3)
 SUPPLY_ZERO_BAND = (300.0, 3e3)
+SUPPLY_POLE_HZ = 1e6
+
+# pole placed where the supply error shows none by SUPPLY_POLE_HZ
+NO_POLE_HZ = 1e12
+SUPPLY_ITERATIONS = 30
 CAPACITANCE_BAND = (1e4, 1e6)
 FB_POLE_BAND = (1e6, 1e8)
 
@@ -122,12 +127,23 @@ def fit_controller(folder, tag):
     f2 = float(np.median(frequency[window] * inverse.real / inverse.imag))
 
     e0 = band_median(frequency, error.real, SUPPLY_BAND, "supply error")
-    zero = band_median(frequency, frequency * error.real / error.imag, SUPPLY_ZERO_BAND, "supply zero")
+    apparent = band_median(frequency, frequency * error.real / error.imag, SUPPLY_ZERO_BAND, "supply zero")
+    positive(apparent, "supply zero")
+
+    # the pole that holds |e| at SUPPLY_POLE_HZ under the zero's rise
+    # The low band sees the zero and the pole together, as 1/fe - 1/fp, so the two are found in turn.
+    ratio = float(np.interp(math.log(SUPPLY_POLE_HZ), np.log(frequency), np.abs(error))) / e0
+    zero, pole = apparent, NO_POLE_HZ
+    for _ in range(SUPPLY_ITERATIONS):
+        rise = (1 + (SUPPLY_POLE_HZ / zero) ** 2) / ratio ** 2 - 1
+        pole = SUPPLY_POLE_HZ / math.sqrt(rise) if rise > 0 else NO_POLE_HZ
+        zero = 1 / (1 / apparent + 1 / pole)
 
     return {
         "gm1": positive(gm1, "gm1"), "nck1": positive(nck1, "N Ck1"), "rk_over_n": positive(rk_over_n, "Rk/N"),
         "a0": positive(a0, "A0"), "a2": positive(a2, "A2"), "f2_hz": positive(f2, "pg pole"),
         "e0": positive(e0, "supply error"), "fe_hz": positive(zero, "supply zero"),
+        "fp_hz": positive(pole, "supply pole"),
     }
 
 

@@ -13,7 +13,7 @@ from krias import model, trim
 def one_pole(gds=1e-3, g_out=1e-3, e0=1e-12):
     """A loop whose controller is a pure integrator gm1 / (s N Ck1) and whose other poles are far away."""
     controller = {"gm1": 50e-6, "nck1": 7.5e-12, "rk_over_n": 1e-3, "a0": 1e12, "a2": 1e6, "f2_hz": 1e13,
-                  "e0": e0, "fe_hz": 1e13}
+                  "e0": e0, "fe_hz": 1e13, "fp_hz": 1e14}
     passblock = {"gmp": 0.05, "g_in": 0.05 + gds, "g_out": g_out, "cout": 1e-18, "beta": 0.5, "rdiv": 3e4,
                  "rfb": 1.0, "cfb": 1e-18}
     return {"pass": passblock, "controller": controller}

@@ -8,7 +8,7 @@ import pytest
 from krias import model, modelfit
 
 CONTROLLER = {"gm1": 48e-6, "nck1": 7.4e-12, "rk_over_n": 12e3, "a0": 4e4, "a2": 80.0, "f2_hz": 5e4,
-              "e0": 1.3e-3, "fe_hz": 8e4}
+              "e0": 1.3e-3, "fe_hz": 8e4, "fp_hz": 4e5}
 FREQUENCY = np.logspace(1, 8, 141)
 
 
