@@ -16,6 +16,7 @@ all: netlists layout typical
 
 include rtl/rtl.mk
 include curves/curves.mk
+include flow/flow.mk
 
 # regenerate the typed netlists from their scripts
 netlists: circuits/krias_pass.spice build/rtl/krias_ctrl.spice
