@@ -69,6 +69,11 @@ def count_violations():
     }
     for name, count in flowreport.read_finish_counts(read(REPORTS / "6_finish.rpt")).items():
         counts[f"max {name}"] = count
+
+    # the routed cells must be those that the SPICE netlist is typed from
+    routed = flowreport.logic_cells(read(RESULTS / "6_final.v"))
+    mapped = flowreport.logic_cells(read(ROOT / "build" / "rtl" / "krias_ctrl.v"))
+    counts["cells unlike the mapped netlist"] = flowreport.cell_difference(routed, mapped)
     print("flow bench: violations " + ", ".join(f"{name} {count}" for name, count in counts.items()), flush=True)
     return sum(counts.values())
 

@@ -204,10 +204,10 @@ def model_parameters(runs):
 
 def plot_psrr(runs, output):
     figure, axis = output.figure()
+    found = [find_run(runs, "psrr", "tt", iload) for iload in LOADS]
     parameters = model_parameters(runs)
     used, figures = [], []
-    for iload in LOADS:
-        run = find_run(runs, "psrr", "tt", iload)
+    for iload, run in zip(LOADS, found):
         data = run.read("psrr.txt", "frequency", {"v(vout)": complex})
         frequency, rejection = data["frequency"], curves.rejection_db(data["v(vout)"])
         at_10k = curves.value_at(frequency, rejection, 1e4)

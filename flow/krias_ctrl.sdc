@@ -1,9 +1,9 @@
 # KRIAS control constraints
 
 # virtual clock
-# The block has no clock. EN and TRIM come from static configuration registers
-# and the outputs set analog switches, so a 10 ns period stands for the register
-# clock and leaves every path timed against a loose but finite budget.
+# The block has no clock of its own. A 10 ns virtual clock stands for the logic
+# that drives EN and TRIM, whose levels change rarely, and gives every path a
+# loose but finite budget.
 create_clock -name vclk -period 10
 
 # input budgets
@@ -12,9 +12,9 @@ set_input_delay -clock vclk -min 0.3 [all_inputs]
 set_input_transition 0.2 [all_inputs]
 
 # output budgets
-# Each output drives the gates of one level of the tap tree or one enable line.
-# The widest level (SEL0, SELB0) has about 50 fF of gate and wire, so every
-# output carries that load.
+# Each output drives one level of the tap tree or one enable line. The bottom
+# level (SEL0, SELB0) has eight 2.6 um switch gates, about 50 fF with its wire,
+# and every output is given that load.
 set_output_delay -clock vclk -max 3.0 [all_outputs]
 set_output_delay -clock vclk -min 0.0 [all_outputs]
 set_load 0.05 [all_outputs]

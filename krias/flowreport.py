@@ -136,3 +136,25 @@ def read_count_metric(text, key):
     if value < 0 or value != int(value):
         raise FlowReportError(f"metric {key} is not a count: {value!r}")
     return int(value)
+
+
+# cells that the flow adds for the layout alone
+PHYSICAL_CELLS = ("tapvpwrvgnd", "fill", "decap", "diode")
+CELL_LINE = re.compile(r"^\s*(sky130_fd_sc_hd__(\w+))\s+(\\\S+|\w+)\s*\(", re.MULTILINE)
+
+
+def logic_cells(text):
+    """Count of each logic cell in a Verilog netlist, without taps, fill, decap and diodes."""
+    counts = {}
+    for cell, name, _ in CELL_LINE.findall(text):
+        if name.startswith(PHYSICAL_CELLS):
+            continue
+        counts[cell] = counts.get(cell, 0) + 1
+    if not counts:
+        raise FlowReportError("the netlist holds no logic cell of the kit")
+    return counts
+
+
+def cell_difference(routed, mapped):
+    """Cells that the routed netlist holds beyond the mapped one, or lacks, summed."""
+    return sum(abs(routed.get(cell, 0) - mapped.get(cell, 0)) for cell in set(routed) | set(mapped))

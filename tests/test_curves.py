@@ -282,6 +282,11 @@ def make_runs(tmp_path):
             shutil.copy(CASES / "curves_cells.spice", folder / "cells.spice")
             (folder / "run.log").write_text("vout_v = 1.2\n")
             shutil.copy(CASES / case, folder / name)
+
+    # the model's parameters, as its bench wrote them at tt
+    folder = runs / "model" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "curves_model_parameters.json", folder / "parameters.json")
     return runs
 
 
@@ -328,6 +333,7 @@ def test_plots_every_curve(tmp_path):
     ("loop/spec/loop/tt_iload_0.0/loop.txt", "no data at"),
     ("startup/spec/startup/tt_iload_0.01/run.log", "holds no run.log"),
     ("loadstep/spec/loadstep/tt/cells.spice", "holds no cells.spice"),
+    ("model/spec/model/tt/parameters.json", "no parameter file"),
 ])
 def test_missing_run_or_file_fails(tmp_path, remove, message):
     runs = make_runs(tmp_path)

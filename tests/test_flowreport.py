@@ -119,3 +119,30 @@ def test_route_metrics():
 def test_missing_or_garbled_count_metric_fails(text, key):
     with pytest.raises(flowreport.FlowReportError):
         flowreport.read_count_metric(text, key)
+
+
+ROUTED = """
+module krias_ctrl (en, sel);
+  sky130_fd_sc_hd__buf_2 _1_ (.A(en), .X(sel));
+  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 ();
+  sky130_fd_sc_hd__decap_3 FILLER_0 ();
+  sky130_fd_sc_hd__buf_2 \\place5 (.A(en), .X(other));
+endmodule
+"""
+
+
+def test_logic_cells_leave_out_taps_and_fill():
+    assert flowreport.logic_cells(ROUTED) == {"sky130_fd_sc_hd__buf_2": 2}
+
+
+def test_added_and_missing_cells_both_count():
+    routed = {"sky130_fd_sc_hd__buf_2": 2, "sky130_fd_sc_hd__inv_2": 1}
+    mapped = {"sky130_fd_sc_hd__buf_2": 1, "sky130_fd_sc_hd__and2_2": 1}
+    assert flowreport.cell_difference(routed, mapped) == 3
+    assert flowreport.cell_difference(mapped, routed) == 3
+    assert flowreport.cell_difference(mapped, dict(mapped)) == 0
+
+
+def test_netlist_without_cells_fails():
+    with pytest.raises(flowreport.FlowReportError):
+        flowreport.logic_cells("module krias_ctrl (); endmodule")
