@@ -31,7 +31,7 @@ and every figure below is from the schematic.
        the load. PSRR at 10 kHz and 10 mA is 45.5 dB at tt and 42.4 dB at
        ss_cold.
      - ``loop`` at 0, 0.05, 0.5, 2 and 10 mA at all three corners; ``psrr`` at
-       10 mA; doc/design_budget.md
+       10 mA; doc/design_budget.md; ``model`` (model_psrr)
    * - R2
      - The EAF bias puts a floor under Rk (1/gmk2 is about 39 kOhm at 2 uA), so
        Rk/N and with it Kp cannot be made small.
@@ -148,7 +148,7 @@ and every figure below is from the schematic.
        3.04 to 3.07 per us at tt (2.32 at ss_cold, 3.94 at ff_hot). The step
        dips 194, 238 and 146 mV at tt, ss_cold and ff_hot.
      - ``loadstep`` at three corners; ``loop`` prints kp and ki_per_us at each
-       load
+       load; ``model`` (model_ki, a project row)
    * - R12
      - At 10 mA the outer and inner margins fall together, and a faster inner
        loop passes the mirror load's pole.
@@ -176,7 +176,7 @@ and every figure below is from the schematic.
        -31.7 to +17.2 mV over 20 samples at each corner (3 sigma 48 to 53 mV),
        every sample inside the 45 mV trim range. A loop run with 140 fF added
        at X moved the inner margin by 2 degrees at 10 mA.
-     - ``trim`` (untrimmed_in_range, a project row)
+     - ``trim`` (untrimmed_in_range, a project row); ``model`` (untrimmed_3sigma_model_mv)
    * - R15
      - The plan's input-pair figures could not be reached with the first cut's
        pair.
@@ -194,4 +194,4 @@ and every figure below is from the schematic.
        drift averages 6.1 mV at tt and 7.3 mV at ss_cold, with a worst sample
        of 12.0 mV, and every trimmed error stays within 10.6 mV.
      - ``trim`` (trimmed_err_mv at -40 and 85 C); ``func`` at tt with
-       temp=-40,27,85
+       temp=-40,27,85; ``model`` (trimmed_999_model_mv)

@@ -100,3 +100,15 @@ On the extracted core, sample 12 of the trim bench at ss_cold ends 45.24 mV from
 | every source resistor of the sinks and references at four times its area | 42.28 mV (43.73 at ss_cold) | none on the loop, four times the resistor area |
 
 Only the last keeps the margins, and it buys 1.5 mV, so none of them was kept. A later clean-up of the layout script moved some shapes by 5 nm and changed nothing electrical: the loop, PSRR and load-step figures are equal to four digits. It did renumber the extracted devices, so the trim bench drew a third set of samples. On that set (the sign-off run in .ci/run at 6448d6d) sigma is 12.3 mV at tt and 13.1 mV at ss_cold, the worst sample is 32.6 mV at ss_cold, and the row is met. Twenty samples a corner are too few to tell a sigma of 13 mV from one of 19 mV. The hand budget of 15.8 mV sits between them, and at 3 sigma it exceeds the trim range. The row is therefore met on this draw only, and a change that reorders the devices can miss it again.
+
+## Flow buffered the mapped control logic
+
+The first routed krias_ctrl held four buffers that the typed SPICE netlist did not, so ngspice simulated another circuit than the layout. Every output drives one level of the tap tree or an enable line (50 fF in the SDC), and the drive 0 and 1 cells that Yosys picked (nor2b_1 is allowed 48.5 fF at ss_100C_1v60) broke their capacitance limits at the slow corner, which repair_design mended with a buf_4 and three buf_2. rtl/synth.tcl now maps to drive 2 cells only, the flow keeps every mapped cell, and the flow bench counts any cell of the routed netlist that the mapped one lacks as a violation.
+
+## Model spread above the trim bench's
+
+The model bench's copies of each current source (24 a group, the kit's mismatch on) put the untrimmed sigma at 18.2 mV at tt and 20.5 mV at ss_cold. At 288542b the trim bench's 20 samples gave 12.3 and 13.1 mV. Typing krias_ctrl from the RTL changed the standard cells and so renumbered the mismatch draws, and at c5ccdd7 the same bench gives 16.6 and 17.1 mV. The earlier extraction at d7b545a drew 19.7 mV at ss_cold. The EAF copy (Mk1 against Mk2, 12.7 mV at VOUT at tt) and the mirror (9.2 mV) lead, and the model expects 1.3% of parts at ss_cold outside the trim range. Nothing was changed in this revision, because the four recorded attempts on the spread each cost phase margin.
+
+## Model phase margin reads high
+
+The model's loop (PI controller, pg pole, FB pole and output pole) gives 79 degrees at 10 mA and tt, where the loop bench gives 60. The controller in place lags the model's by 15 degrees at 10 MHz, from the mirror and folding nodes and the inner loop, which the model leaves out. The model is held to its PSRR at 10 kHz, which agrees within 0.6 dB at every corner, and the loop bench stays the figure of record for stability.
