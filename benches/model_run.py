@@ -103,10 +103,10 @@ _typed = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(_typed)
 DIVIDER = (_typed.UNITS_TOP, _typed.TAPS // 2, _typed.UNITS_PER_SEGMENT)
 
-DEVICES = """
+FIXTURE = """
 * supply, reference and enables
-Vin vin 0 dc {vdd}
-Vref vref_src 0 {vref}
+Vin vin 0 dc {vdd} ac 1
+Vref vref_src 0 dc {vref} ac 1
 Rref vref_src vref {rref}
 Vena ena 0 {vdd}
 Rena ena en_a 1k
@@ -125,13 +125,17 @@ Vtaildrain tdrain 0 1.1
 Vfoldlevel flevel 0 0.4
 Vmirrorlevel mlevel 0 {mirror_level}
 Vmklevel klevel 0 {mk_level}
-Vunitlevel ulevel 0 0.1
 
-* gate lines of the mirror and Mk copies, from diodes at the mean currents
+* gate lines of the mirror and Mk devices, from diodes at the mean currents
 XMmirror mgate mgate vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Imirror mgate 0 {i_mirror}
 XMmk kgate kgate vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Imk kgate 0 {i_eaf}
+"""
+
+DEVICES = FIXTURE + """
+* level across the divider units and the degeneration
+Vunitlevel ulevel 0 0.1
 
 * degeneration of the pair, both halves
 XRdega ulevel dmid 0 sky130_fd_pr__res_high_po_0p69 l=24.94
@@ -186,16 +190,12 @@ def mismatch_header():
 
 
 def device_deck(header, currents):
-    body = DEVICES.format(
-        vdd=VDD, vref=os.environ.get("SIGNOFF_VREF", "0.6"), rref=os.environ.get("SIGNOFF_RREF", "10000"),
-        reference_string=resistor_string("nref", "snref", 8), mirror_level=VDD - 0.4, mk_level=VDD - 0.6,
-        copies="\n".join(copy_lines(k, currents["i_pair"]) for k in range(COPIES)),
-        i_mirror=currents["i_mirror"], i_eaf=currents["i_eaf"])
+    copies = "\n".join(copy_lines(k, currents["i_pair"]) for k in range(COPIES))
     prints = ["op", "print v(psrc)"]
     prints += [f"print v(pg{k}) i(vt{k}) i(vs{k}) i(vm{k}) i(vk{k}) i(vr{k}) i(vu{k})" for k in range(COPIES)]
     prints += ["print i(vrdeg)"]
-    return "\n".join(["KRIAS model, device copies", f".include {header}", f".include {os.environ['SIGNOFF_NETLIST']}",
-                      body, ".control", "set num_threads=1", "\n".join(prints), ".endc", ".end", ""])
+    return deck("KRIAS model, device copies", DEVICES, "\n".join(prints), header=header, copies=copies,
+                i_mirror=currents["i_mirror"], i_eaf=currents["i_eaf"])
 
 
 def read_copies(output):
@@ -230,25 +230,7 @@ def device_runs():
     return first, at_mean, stepped
 
 
-NOISE = """
-* supply, reference and enables
-Vin vin 0 dc {vdd} ac 1
-Vref vref_src 0 dc {vref} ac 1
-Rref vref_src vref {rref}
-Vena ena 0 {vdd}
-Rena ena en_a 1k
-Venb enb 0 0
-Renb enb en_b 1k
-Xbias vin 0 en_a en_b vref refss pb nb nbc krias_bias
-XMref nref pb vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnref nref nref snref 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-{reference_string}
-Vpairsource psrc 0 1.1
-Vtaildrain tdrain 0 1.1
-Vfoldlevel flevel 0 0.4
-Vmirrorlevel mlevel 0 {mirror_level}
-Vmklevel klevel 0 {mk_level}
-
+NOISE = FIXTURE + """
 * gate lines held quiet, so that each device shows its own drain noise
 * The bias lines are common to both sides of the amplifier, so their noise is not its own.
 Cpb pb vin 1
@@ -256,11 +238,7 @@ Cnref nref 0 1
 XMpair pgate pgate psrc psrc sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=8 ad=7.25 as=9.06 pd=52.32 ps=65.4
 Ipair pgate 0 {i_pair}
 Cpgate pgate psrc 1
-XMmirror mgate mgate vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Imirror mgate 0 {i_mirror}
 Cmgate mgate vin 1
-XMmk kgate kgate vin vin sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Imk kgate 0 {i_eaf}
 Ckgate kgate vin 1
 
 * one device a group, its drain current read as a voltage
@@ -291,30 +269,29 @@ NOISE_GROUPS = ("pair", "tail", "sinks", "mirror", "mk", "returns")
 
 def noise_run(means):
     """Drain current noise of one device a group, and the reference's noise at REFSS, 100 Hz to 100 kHz."""
-    body = NOISE.format(vdd=VDD, vref=os.environ.get("SIGNOFF_VREF", "0.6"), rref=os.environ.get("SIGNOFF_RREF", "10000"),
-                        reference_string=resistor_string("nref", "snref", 8), return_string=resistor_string("ret", "rs", 4),
-                        mirror_level=VDD - 0.4, mk_level=VDD - 0.6, i_pair=means["i_tail"],
-                        i_mirror=means["i_mirror"], i_eaf=means["i_eaf"])
     steps = ["op"]
     # every noise run leaves its density and then its integral as plots noise1, noise2, ...
     for index, (group, output, source) in enumerate(
             [(group, f"out_{group}", "vin") for group in NOISE_GROUPS] + [("reference", "refss", "vref")]):
         steps += [f"noise v({output}) {source} dec 20 100 1e5", f"setplot noise{2 * index + 2}",
                   f"let {group}_rms = onoise_total", f'echo "noise {group} = $&{group}_rms"']
-    output = run("noise", "\n".join(["KRIAS model, device noise", f".include {os.environ['SIGNOFF_HEADER']}",
-                                       f".include {os.environ['SIGNOFF_NETLIST']}", body, ".control",
-                                       "set num_threads=1", "\n".join(steps), ".endc", ".end", ""]))
+    output = run("noise", deck("KRIAS model, device noise", NOISE, "\n".join(steps),
+                               return_string=resistor_string("ret", "rs", 4), i_pair=means["i_tail"],
+                               i_mirror=means["i_mirror"], i_eaf=means["i_eaf"]))
     values = {group: modelfit.read_value(output, f"noise {group}") for group in NOISE_GROUPS + ("reference",)}
     values["band_hz"] = 1e5 - 100
     return values
 
 
-def deck(title, body, control):
+def deck(title, body, control, header=None, **fields):
+    """A deck of the corner: its header, the cells, the body with the corner's values, and the control lines."""
     values = {"vdd": os.environ.get("SIGNOFF_VDD", "1.8"), "vref": os.environ.get("SIGNOFF_VREF", "0.6"),
-              "rref": os.environ.get("SIGNOFF_RREF", "10000"), "ldo": ROOT / "circuits" / "krias_ldo.spice"}
+              "rref": os.environ.get("SIGNOFF_RREF", "10000"), "ldo": ROOT / "circuits" / "krias_ldo.spice",
+              "reference_string": resistor_string("nref", "snref", 8), "mirror_level": VDD - 0.4,
+              "mk_level": VDD - 0.6, **fields}
     return "\n".join([
         title,
-        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {header or os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         body.format(**values),
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""])

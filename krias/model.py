@@ -6,7 +6,7 @@ import pathlib
 
 import numpy as np
 
-from krias import trim
+from krias import curves, trim
 
 BOLTZMANN = 1.380649e-23
 
@@ -136,20 +136,21 @@ def pi_gains(parameters):
     return kp, ki * 1e-6, ki / kp / (2 * math.pi)
 
 
+def first_crossing(frequency, gain):
+    """First unity crossing (Hz) and the phase margin there (deg) of a loop gain that starts above unity."""
+    gain = np.asarray(gain)
+    if abs(gain[0]) < 1:
+        raise ModelError("the loop gain starts below unity")
+    crossings = curves.unity_crossings(frequency, gain)
+    if not crossings:
+        raise ModelError("the loop gain does not cross unity in the band")
+    return crossings[0]
+
+
 def crossover(parameters, low=1e2, high=1e9, points=4001):
     """First unity crossing of |T| in Hz and the phase margin there in degrees."""
     frequency = np.logspace(math.log10(low), math.log10(high), points)
-    gain = loop_gain(frequency, parameters)
-    magnitude = np.abs(gain)
-    below = np.nonzero(magnitude < 1)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise ModelError("the loop gain does not cross unity in the band")
-    k = below[0]
-    fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
-    fc = math.exp(math.log(frequency[k - 1]) + fraction * math.log(frequency[k] / frequency[k - 1]))
-    phase = np.unwrap(np.angle(gain))
-    margin = 180 + math.degrees(np.interp(math.log(fc), np.log(frequency), phase))
-    return fc, margin
+    return first_crossing(frequency, loop_gain(frequency, parameters))
 
 
 # Regulation

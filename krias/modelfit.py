@@ -6,6 +6,8 @@ import re
 
 import numpy as np
 
+from krias import model
+
 # bands over which each parameter is read, in Hz
 INTEGRATOR_BAND = (1e3, 1e4)
 SUPPLY_BAND = (100.0, 1e3)
@@ -153,16 +155,10 @@ def transistor_crossover(folder, tag):
     INN is a gate behind a 1 F coupling capacitor, so the voltage ratio is the loop gain.
     """
     frequency, (_, inn, _, _, fb) = read_wrdata(pathlib.Path(folder) / f"drive_{tag}.txt", 5, True)
-    gain = -fb / inn
-    magnitude = np.abs(gain)
-    below = np.nonzero(magnitude < 1)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise FitError(f"the loop gain at {tag} does not cross unity")
-    k = below[0]
-    fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
-    fc = math.exp(math.log(frequency[k - 1]) + fraction * math.log(frequency[k] / frequency[k - 1]))
-    phase = np.unwrap(np.angle(gain))
-    return fc, 180 + math.degrees(float(np.interp(math.log(fc), np.log(frequency), phase)))
+    try:
+        return model.first_crossing(frequency, -fb / inn)
+    except model.ModelError as error:
+        raise FitError(f"at {tag}, {error}") from None
 
 
 def crossing(scale, values, target):
