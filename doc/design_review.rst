@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn (R1 to R10), read a second
 time against the specification (S1 to S3), and reviewed again after the first
 cut had been simulated (R11 to R16). A third review ran the built regulator on
 cases that its benches did not cover, after every row of the specification was
-met (R17 to R24). Each finding below names the failing case, how much it
-matters, what was done about it and the run that covers it. Runs are sign-off
+met (R17 to R24). Later runs of the extracted macro found R25. Each finding
+below names the failing case, how much it matters, what was done about it and
+the run that covers it. Runs are sign-off
 benches (``signoff sim signoff/krias.toml BENCH``). The figures of R1 to R16
 are from the schematic. Those of R17, R20 and R22 are from the CI run named in
 the README, with every analog block simulated from its extracted layout
@@ -240,3 +241,9 @@ row of the specification covers them.
      - ``passblock`` and ``pixpassblock`` at every corner (fb_resistance,
        fb_capacitance, pix_fb_resistance, pix_fb_capacitance), and the
        passblock bench of signoff/krias_pass.toml on the pass blocks alone
+   * - R25
+     - Each enable draws a pulse from VREF while its soft start charges, and
+       a constant-current load moves the running output further than 234 mV.
+     - low
+     - The pin tables and notes now say so.
+     - ``enable`` (vref_current, steady state)

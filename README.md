@@ -50,7 +50,7 @@ The pins are those of build/lef/krias_ldo.lef, which Magic writes from the macro
 | VSS | ground | met5 rail along the bottom edge, full width, 6 um | substrate and return |
 | VOUT | output | met4, bottom edge, x 8 to 14 | 1.2 V, 0 to 10 mA |
 | VPIX | output | met4, bottom edge, x 402 to 408 | 1.4 V, 0 to 5 mA (first cut, rows open) |
-| VREF | input | met2, left edge, y 348.4 | 0.6 V reference, reaches only gates |
+| VREF | input | met2, left edge, y 348.4 | 0.6 V reference. Each enable charges that output's soft start from it through a switch |
 | EN | input | met2, left edge, y 349.3 | enables VOUT, active high, VIN-level logic |
 | ENP | input | met2, left edge, y 350.2 | enables VPIX, active high, VIN-level logic |
 | TRIM3..TRIM0 | input | met2, left edge, y 351.1 to 353.8 | VOUT trim code, 1000b is nominal, each count adds about 6 mV |
@@ -96,7 +96,7 @@ Every figure below comes from `.ci/run` on a clean clone of revision f246bbc, wh
 | Output with EN low (project row) | at most 50 mV | 0.0001 mV | ff_hot | met |
 | VIN current with EN low (project row) | at most 1 uA | 0.30 uA | ff_hot | met |
 | VOUT peak on EN rising, first and after 4 us off (project row) | at most 1.26 V | 1.2062 V | ff_hot | met |
-| Current drawn from VREF in any state (project row) | at most 10 nA | 0.154 nA | ss_hot | met |
+| Current drawn from VREF in any steady state (project row) | at most 10 nA | 0.154 nA | ss_hot | met |
 | VPIX PSRR at 10 kHz, 5 mA | at least 40 dB | 42.2 dB | ss_hot | met |
 | VPIX PSRR at 1 MHz, 5 mA (stretch) | at least 20 dB | 12.0 dB | ss_hot | missed |
 | VPIX undershoot and overshoot, 0.25 to 5 mA | at most 250 mV | 208 and 155 mV | ss_hot | met |

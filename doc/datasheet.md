@@ -12,7 +12,7 @@ The regulator contains, for each output, a folded-cascode error amplifier, a com
 | VSS | ground | substrate and return |
 | VOUT | output | 1.2 V, 0 to 10 mA, 200 pF of MIM on the rail inside the macro |
 | VPIX | output | 1.4 V, 0 to 5 mA, 200 pF of MIM on the rail inside the macro (first cut) |
-| VREF | input | 0.6 V reference, reaches only gates |
+| VREF | input | 0.6 V reference. Each enable charges that output's soft start from it through a switch |
 | EN | input | enables VOUT, active high, VIN-level logic |
 | ENP | input | enables VPIX, active high, VIN-level logic |
 | TRIM3..TRIM0 | input | VOUT trim code, 1000b is nominal, each count adds about 6 mV |
@@ -61,7 +61,7 @@ Each figure below was simulated in ngspice with the SKY130 models, with every an
 | Trim span | code 0 to 15 | 80 to 100 mV | 89.3 mV | ss_cold | trimsweep, extracted |
 | Output with EN low | 1.2 kOhm load | at most 50 mV | 0.0001 mV | ff_hot | func, extracted |
 | VIN current with EN low | EN and ENP low | at most 1 uA | 0.30 uA | ff_hot | func, extracted |
-| Current from VREF | either output on or off, bias up or down | at most 10 nA | 0.154 nA | ss_hot | enable, extracted |
+| Current from VREF | in steady state, either output on or off, bias up or down | at most 10 nA | 0.154 nA | ss_hot | enable, extracted |
 
 ### VPIX (first cut)
 
@@ -78,7 +78,7 @@ Each figure below was simulated in ngspice with the SKY130 models, with every an
 
 The VPIX phase margin has no bench yet, and its trim rows stop at -40 C as VOUT's do.
 
-The trimmed accuracy has no figure in this revision, because the trim bench stops at its -40 C conditions, where ngspice settles the bias of the extracted macro in its zero-current state (signoff/pending). The trim steps and the VPIX load regulation at ss_hot come from operating points that ngspice reached only by its transient fallback, and are not yet a measure of the circuit. The phase margin at ff_hot and 10 mA falls short of 45 degrees because of the FB capacitance of the drawn pass block. The output ripple under edged supply steps misses the 10 mV that the specification sets as a stretch goal. The quiescent current is specified at tt only. When one output is enabled while the other runs, the running output moves by up to 234 mV (doc/design_notes.md), for which the specification has no row.
+The trimmed accuracy has no figure in this revision, because the trim bench stops at its -40 C conditions, where ngspice settles the bias of the extracted macro in its zero-current state (signoff/pending). The trim steps and the VPIX load regulation at ss_hot come from operating points that ngspice reached only by its transient fallback, and are not yet a measure of the circuit. The phase margin at ff_hot and 10 mA falls short of 45 degrees because of the FB capacitance of the drawn pass block. The output ripple under edged supply steps misses the 10 mV that the specification sets as a stretch goal. The quiescent current is specified at tt only. When one output is enabled while the other runs, the running output moves by up to 234 mV with resistive loads (120 Ohm on VOUT, 280 Ohm on VPIX), and by more with a constant-current load. The specification has no row for it.
 
 ## Curves
 

@@ -135,7 +135,7 @@ With the pixel channel in the macro, the quiescent current of VOUT alone (ENP lo
 
 ## Disturbance of the running output when the other one is enabled
 
-Cutting each core's PB line while its channel is off cost the other output some of its calm at enable. The line of the core being enabled rests at VIN and meets PB through its switch, so its charge lifts PB, which the running core shares, until the bias settles. On the enable bench the running output now moves by up to 234 mV at ff_hot when the other one is enabled (VPIX when VOUT is enabled), against 32 to 50 mV with one shared line. The specification has no row for it. It is left open for the pixel output's own work, where a slower connection with more decoupling on PB, or a PB line that is kept near its level while the core is off, are the candidates.
+Cutting each core's PB line while its channel is off cost the other output some of its calm at enable. The line of the core being enabled rests at VIN and meets PB through its switch, so its charge lifts PB, which the running core shares, until the bias settles. On the enable bench, with 120 Ohm on VOUT and 280 Ohm on VPIX, the running output now moves by up to 234 mV at ff_hot when the other one is enabled (VPIX when VOUT is enabled), against 32 to 50 mV with one shared line. A constant-current load moves the running output further than these resistive loads. The specification has no row for it. It is left open for the pixel output's own work, where a slower connection with more decoupling on PB, or a PB line that is kept near its level while the core is off, are the candidates.
 
 ## FB capacitance of the drawn pass blocks
 
