@@ -82,6 +82,7 @@ Every figure below comes from `.ci/run` on a clean clone of revision f246bbc, wh
 | Settling after a 10 us VIN ramp | at most 20 us | 17.9 us | ss_cold | met |
 | Output after 1 us, 10 us and 1 ms ramps | 1.14 to 1.26 V | 1.2061 V | ff_hot | met |
 | Bias current after a ramp | at least 0.5 uA | 1.54 uA | ss_cold | met |
+| Restart after 20 us and 100 us at 0 V, 10 us return ramp, 10 mA (project row) | at most 20 us | 45.4 us (`signoff sim ... restart`, not CI) | ss_cold, 20 us at 0 V | missed, pending |
 | Quiescent current, no load, VPIX off | at most 120 uA | 116.7 uA | tt | met |
 | Output noise, 100 Hz to 100 kHz (stretch) | at most 150 uV | 141.4 uV | ss_hot, no load | met |
 | Supply ripple, 100 mV steps at 1 MHz, 10 mA (stretch) | at most 10 mV | 55.3 mV | ss_hot | missed |
