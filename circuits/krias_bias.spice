@@ -26,10 +26,21 @@ XMNBC2 nbc2 NBC nbc1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd
 XMNBC3 nbc3 NBC nbc2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNBC4 NBC NBC nbc3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* bias current sense
+* idle rises whenever the NB copy sinks less than the weak pull-up, 0.2 to 0.5 uA.
+* It reads the current itself, because every line of the bias keeps its charge for
+* tens of us once VIN drops, and NBC alone then reads as a running bias.
+* W=2 for twice the bias current, so the copy beats the pull-up by about 8 when running.
+XMIDLE idle NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLK1 lk BEN_B VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLK2 idle BEN_B lk VIN sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Hold idle low while disabled, where XMSU2 would otherwise pull PB against XMOFF1.
+XMIDLEOFF idle BEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * start-up
 * hold is NOR(NBC, BEN_B) from small logic devices, as it drives only gates.
-* NBC only rises once the PB copy into its stack conducts, so hold stays high until the core runs,
-* and the gate draws only subthreshold current after that.
+* NBC only rises once the bias current flows and the PB copy has charged it, so hold stays
+* high until the core runs, and the gate draws only subthreshold current after that.
 XMPU1 pullup BEN_B VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPU2 hold NBC pullup VIN sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSENSE hold NBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -37,6 +48,10 @@ XMHOLDOFF hold BEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.1
 * Pull PB to VSS, never into NB. With hold taken from NBC, a PB-to-NB device shorts
 * the loop and latches a dead state at ss and 1.65 V. L=8 keeps the start-up overshoot below 4x.
 XMSU PB hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the same pull while idle, for a bias whose NBC kept its charge
+* idle pulls PB itself rather than clearing NBC, because a clear of NBC stopped
+* ngspice's gmin and source stepping on the operating point.
+XMSU2 PB idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * disable clamps
 * small, as they only pull gate lines; L=0.5 for low leakage while enabled
@@ -52,12 +67,14 @@ XMPBAOFF PBA EN_A VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 
 XMPBP PB ENP_A PBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPBPOFF PBP ENP_A VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* bias ready, NOR(hold, BEN_B)
+* bias ready, NOR(hold, BEN_B, idle)
 * low while disabled as well, so a channel enable cannot pass before hold rises
 XMOK1 okp hold VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOK2 BIAS_OK BEN_B okp VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOK2 okq BEN_B okp VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOK5 BIAS_OK idle okq VIN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOK3 BIAS_OK hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOK4 BIAS_OK BEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOK6 BIAS_OK idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * soft start of VOUT
 * VREF through a switch that opens while the channel is off, so VREF carries no current
@@ -80,6 +97,7 @@ XCSS6 REFSS VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * W=2 leaves REFSS a few mV above VSS against 100 kOhm from VREF
 XMSS1 REFSS EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSS2 REFSS hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSS3 REFSS idle VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * soft start of VPIX
 * VREF through a switch that opens while the channel is off, so VREF carries no current
@@ -102,6 +120,7 @@ XCSSP6 REFSS_P VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * W=2 leaves REFSS a few mV above VSS against 100 kOhm from VREF
 XMSSP1 REFSS_P ENP_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSSP2 REFSS_P hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSSP3 REFSS_P idle VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * line decoupling, 1 pF each
 XCPB PB VIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -5,15 +5,16 @@ The plan was reviewed before any circuit was drawn (R1 to R10), read a second
 time against the specification (S1 to S3), and reviewed again after the first
 cut had been simulated (R11 to R16). A third review ran the built regulator on
 cases that its benches did not cover, after every row of the specification was
-met (R17 to R24). Later runs of the extracted macro found R25. Each finding
-below names the failing case, how much it matters, what was done about it and
-the run that covers it. Runs are sign-off
-benches (``signoff sim signoff/krias.toml BENCH``). The figures of R1 to R16
-are from the schematic. Those of R17, R20 and R22 are from the CI run named in
-the README, with every analog block simulated from its extracted layout
-(Magic, capacitance only). R18, R19, R23 (the trim yield) and R21, R24 (the
-pixel output) are not answered yet; their rows stand in signoff/pending where a
-row of the specification covers them.
+met (R17 to R24). Later runs of the extracted macro found R25 and R26. Each
+finding below names the failing case, how much it matters, what was done about
+it and the run that covers it. Runs are sign-off benches (``signoff sim
+signoff/krias.toml BENCH``). The figures of R1 to R16 are from the schematic.
+Those of R17, R20 and R22 are from the CI run named in the README, with every
+analog block simulated from its extracted layout (Magic, capacitance only).
+The figure of R26 is from the restart bench on the same extracted blocks at
+revision 38c1277, before the fix. R18, R19, R23 (the trim yield) and R21, R24
+(the pixel output) are not answered yet; their rows stand in signoff/pending
+where a row of the specification covers them.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +248,9 @@ row of the specification covers them.
      - low
      - The pin tables and notes now say so.
      - ``enable`` (vref_current, steady state)
+   * - R26
+     - After 20 us with VIN at 0 V, VOUT took 45.4 us to restart at ss_cold,
+       because charge left on NBC stopped the start-up.
+     - high
+     - A sense of the bias current clears NBC while the current is absent.
+     - ``restart`` at every corner (restart)

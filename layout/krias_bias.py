@@ -11,7 +11,7 @@ CAP = 29.0       # soft-start MIM unit
 LINE_CAP = 22.0  # line decoupling MIM
 
 # order the tracks from the row up: internal nets, ports, then the nets of the MIMs
-INTERNAL = ["okp", "pullup", "hold", "degen", "SSIN", "SSINP"]
+INTERNAL = ["okp", "okq", "pullup", "hold", "idle", "degen", "SSIN", "SSINP"]
 PORTS = ["BEN_A", "BEN_B", "EN_A", "EN_B", "ENP_A", "ENP_B", "VREF", "BIAS_OK",
          "NB", "NBC", "PB", "PBA", "PBP", "REFSS", "REFSS_P", "VIN", "VSS"]
 WIDE = {"VIN": 1.6, "VSS": 1.6}
@@ -79,6 +79,7 @@ for w, sd, gate in (
         (1, ["VREF", "SSIN"], "EN_A"),
         (2, ["REFSS", "VSS"], "EN_B"),
         (2, ["REFSS", "VSS", "REFSS_P"], "hold"),
+        (2, ["REFSS", "VSS", "REFSS_P"], "idle"),
         (2, ["REFSS_P", "VSS"], "ENP_B"),
         (1, ["VREF", "SSINP"], "ENP_A")):
     nmos.append(device(x, "n", w, 0.5, sd, gate))
@@ -96,13 +97,18 @@ rect(cell, "met2", stack_low.strap("nbc2")[1] - 0.3, y - 0.16, stack_high.strap(
 nmos += [stack_low, stack_high]
 x = stack_high.end + GAP
 
-# place the start-up, the disable clamps and the bias-ready gate
+# place the current sense, the start-up, the disable clamps and the bias-ready gate
+nmos.append(device(x, "n", 2, 2, ["VSS", "idle"], "NB"))
+x = nmos[-1].end + GAP
 for l, sd, gate in (
         (1, ["hold", "VSS"], "NBC"),
         (0.5, ["hold", "VSS", "NB"], "BEN_B"),
         (0.5, ["NBC", "VSS", "BIAS_OK"], "BEN_B"),
+        (0.5, ["idle", "VSS"], "BEN_B"),
         (8, ["PB", "VSS"], "hold"),
-        (0.5, ["BIAS_OK", "VSS"], "hold")):
+        (8, ["PB", "VSS"], "idle"),
+        (0.5, ["BIAS_OK", "VSS"], "hold"),
+        (0.5, ["BIAS_OK", "VSS"], "idle")):
     nmos.append(device(x, "n", 0.5, l, sd, gate))
     x = nmos[-1].end + GAP
 
@@ -112,16 +118,21 @@ for sd, gate in ((["PB", "PBA"], "EN_A"), (["PB", "PBP"], "ENP_A")):
     x = nmos[-1].end + GAP
 nbox = ring(nmos, "p", "VSS")
 
-# place the PMOS row in one well: the mirror pair side by side, the NBC source, then the logic
+# place the PMOS row in one well: the mirror pair side by side, the NBC source,
+# the pull-up of the current sense, then the logic
 x = nbox[2] + 2.5
 pmos = [device(x, "p", 2, 2, ["PB", "VIN", "NB"], "PB", dummies=True)]
+for w, l, sd, gate, straps, local in (
+        (0.5, 8, ["VIN", "NBC"], "PB", None, ()),
+        (0.5, 20, ["VIN", "lk", "idle"], "BEN_B", ["lk", "VIN", "idle"], ("lk",))):
+    pmos.append(device(pmos[-1].end + GAP, "p", w, l, sd, gate, straps, local=local))
 for w, l, sd, gate in (
-        (0.5, 8, ["VIN", "NBC"], "PB"),
         (0.5, 0.5, ["PB", "VIN"], "BEN_A"),
         (0.5, 0.5, ["VIN", "pullup"], "BEN_B"),
         (0.5, 1, ["pullup", "hold"], "NBC"),
         (0.5, 0.5, ["VIN", "okp"], "hold"),
-        (0.5, 0.5, ["okp", "BIAS_OK"], "BEN_B"),
+        (0.5, 0.5, ["okp", "okq"], "BEN_B"),
+        (0.5, 0.5, ["okq", "BIAS_OK"], "idle"),
         (0.5, 0.5, ["PBA", "VIN"], "EN_A"),
         (0.5, 0.5, ["PBP", "VIN"], "ENP_A")):
     pmos.append(device(pmos[-1].end + GAP, "p", w, l, sd, gate))

@@ -123,17 +123,21 @@ def port_sides(cell):
 class Placed:
     """A block placed in the macro, with its ports in macro coordinates."""
 
-    def __init__(self, top, name, cell, x, y, mirror=False):
+    def __init__(self, name, cell, x, y, mirror=False):
         box = cell.dbbox()
         if mirror:
-            trans = db.DTrans(db.DTrans.M0, db.DVector(g(x - box.left), g(y + box.top)))
+            self.trans = db.DTrans(db.DTrans.M0, db.DVector(g(x - box.left), g(y + box.top)))
         else:
-            trans = db.DTrans(db.DVector(g(x - box.left), g(y - box.bottom)))
-        top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        self.name, self.box = name, trans * box
+            self.trans = db.DTrans(db.DVector(g(x - box.left), g(y - box.bottom)))
+        self.name, self.cell, self.box = name, cell, self.trans * box
         self.ports = {}
         for port, (layer, px, py, shape) in ports_of(cell).items():
-            self.ports[port] = (layer, trans * db.DPoint(px, py), trans * shape)
+            self.ports[port] = (layer, self.trans * db.DPoint(px, py), self.trans * shape)
+
+    def insert(self, top):
+        """Place the block's instance in the macro."""
+        top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
+        return self
 
     def facing(self, port):
         """The side of the block nearest a port."""
@@ -155,7 +159,7 @@ def assemble(blocks, ctrl):
     for key, cell in zip(("pass", "pass_pix"), passes):
         sides = port_sides(cell)
         x += (sides.count("left") + sides.count("down")) * STUB + (LANDING + WIDE if "left" in sides else 0.0)
-        placed[key] = Placed(top, key, cell, x, row_y, sides.count("down") > sides.count("up"))
+        placed[key] = Placed(key, cell, x, row_y, sides.count("down") > sides.count("up")).insert(top)
         x = placed[key].box.right + GAP + sides.count("right") * STUB + (LANDING + WIDE if "right" in sides else 0.0)
     low_top = max(placed[key].box.top for key in ("pass", "pass_pix"))
 
@@ -178,13 +182,23 @@ def assemble(blocks, ctrl):
     # place the upper row, bottoms on the channel: core, bias, control and pixel core
     # A block whose ports lie on its top edge is mirrored to face the channel, and the
     # space to the left of each block grows with the verticals and supply landings it takes.
+    # A block is then moved right until its columns into the channel clear the lower row's.
     floor = y + 1.5
+    rising = [column for key in ("pass", "pass_pix") for column in channel_columns(placed[key], nets, tracks, "up")]
     x = MARGIN
     for key, cell in (("core", core), ("bias", bias), ("ctrl", ctrl), ("core_pix", core_pix)):
         sides = port_sides(cell)
         mirror = sides.count("up") > sides.count("down")
         x += sides.count("left") * STUB + (LANDING if "left" in sides else 0.0)
-        placed[key] = Placed(top, key, cell, x, floor + (2.0 if key == "ctrl" else 0.0), mirror)
+        leftmost = x
+        while True:
+            block = Placed(key, cell, x, floor + (2.0 if key == "ctrl" else 0.0), mirror)
+            falling = channel_columns(block, nets, tracks, "down")
+            if not any(clash(a, b) for a in falling for b in rising):
+                break
+            x += 0.1
+            assert x - leftmost < 120.0, f"{key} finds no place whose columns clear the lower row's"
+        placed[key] = block.insert(top)
         x = placed[key].box.right + GAP + sides.count("right") * STUB
     width = max(block.box.right for block in placed.values()) + MARGIN
     height = max(block.box.top for block in placed.values()) + 2.0 + RAIL
@@ -263,14 +277,13 @@ def assemble(blocks, ctrl):
             vx = point.x
             toward = -1 if side == "down" else 1
             edge_y = block.box.bottom if side == "down" else block.box.top
-            half = shape.width() / 2 if wide else max(shape.width(), 0.5) / 2
+            half = column_half(layer, shape, wide)
             if layer == "met2":
                 # leave the block on met2, then up to met3 just outside it
                 turn = edge_y + toward * 0.8
                 rect(top, "met2", vx - 0.15, min(point.y, turn), vx + 0.15, max(point.y, turn))
                 via2(top, vx, turn)
                 start = turn
-                half = 0.25
             else:
                 assert layer == "met3", f"{block_key} {port}: a port facing the channel must be on met2 or met3"
                 start = point.y
@@ -393,6 +406,25 @@ def stack(cell, layer, box):
                     square(cell, cut, x, y, 0.2)
     if layer != "met5":
         via4_array(cell, *box)
+
+
+def column_half(layer, shape, wide):
+    """Half the width of the met3 column that takes a channel-facing port to its track."""
+    if layer == "met2":
+        return 0.25
+    return shape.width() / 2 if wide else max(shape.width(), 0.5) / 2
+
+
+def channel_columns(block, nets, tracks, side):
+    """The verticals that a block's joined ports facing the channel on one side take to their tracks."""
+    columns = []
+    for net, _, members in nets:
+        for key, port in members:
+            if key == block.name and block.facing(port) == side:
+                layer, point, shape = block.ports[port]
+                half = column_half(layer, shape, net in OUTPUTS)
+                columns.append((point.x, 2 * half, point.y, tracks[net], net))
+    return columns
 
 
 def clash(a, b):

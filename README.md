@@ -29,7 +29,7 @@ Every analog block is hand-written SPICE in transistors and is drawn with a klay
 
 | Block | File | Function |
 | --- | --- | --- |
-| krias_bias | circuits/krias_bias.spice, layout/krias_bias.py | beta-multiplier bias with DC start-up, bias lines, BIAS_OK, and a soft start of VREF for each channel behind its series switch |
+| krias_bias | circuits/krias_bias.spice, layout/krias_bias.py | beta-multiplier bias with DC start-up and a sense of its own current that restarts it, bias lines, BIAS_OK, and a soft start of VREF for each channel behind its series switch |
 | krias_ea | circuits/krias_ea.spice | folded-cascode error amplifier, degenerated lvt input pair |
 | krias_stage2 | circuits/krias_stage2.spice | common-source second stage with EN footswitch and pass-gate pull-up |
 | krias_eaf, krias_eaf_pix | circuits/krias_eaf.spice, circuits/krias_eaf_pix.spice | enhanced active feedback: Ck1, Rk1 with its load-tracking shunt and sense copy, Mk2, Mk1, DC return sinks and damping leg; the pixel channel's copy |
@@ -82,7 +82,7 @@ Every figure below comes from `.ci/run` on a clean clone of revision f246bbc, wh
 | Settling after a 10 us VIN ramp | at most 20 us | 17.9 us | ss_cold | met |
 | Output after 1 us, 10 us and 1 ms ramps | 1.14 to 1.26 V | 1.2061 V | ff_hot | met |
 | Bias current after a ramp | at least 0.5 uA | 1.54 uA | ss_cold | met |
-| Restart after 20 us and 100 us at 0 V, 10 us return ramp, 10 mA (project row) | at most 20 us | 45.4 us (`signoff sim ... restart`, not CI) | ss_cold, 20 us at 0 V | missed, pending |
+| Restart after 20 us and 100 us at 0 V, 10 us return ramp, 10 mA (project row) | at most 20 us | 16.5 us | ss_cold, 20 us at 0 V | met |
 | Quiescent current, no load, VPIX off | at most 120 uA | 116.7 uA | tt | met |
 | Output noise, 100 Hz to 100 kHz (stretch) | at most 150 uV | 141.4 uV | ss_hot, no load | met |
 | Supply ripple, 100 mV steps at 1 MHz, 10 mA (stretch) | at most 10 mV | 55.3 mV | ss_hot | missed |
@@ -128,20 +128,20 @@ The control logic is written in rtl/krias_ctrl.sv. `make rtl` maps it to kit cel
 
 ![krias_ldo](doc/krias_ldo.png)
 
-The macro places the two pass blocks on its lower row, VOUT's on the left and VPIX's on the right, each with its 200 pF MIM array over the block. The upper row holds the readout core, the bias, the routed krias_ctrl and the pixel core, each facing a routing channel that runs between the rows and carries the VIN rail and the tracks that join the blocks. VSS runs along the bottom and top edges and down the right edge, and each block takes its supplies on short fingers from the rails. Each output leaves its pass block straight down to the macro's bottom edge on met4. The picture was made by `make picture`, which renders build/gds/krias_ldo.gds with KLayout in batch and the kit's layer colours.
+The macro places the two pass blocks on its lower row, VOUT's on the left and VPIX's on the right, each with its 200 pF MIM array over the block. The upper row holds the readout core, the bias, the routed krias_ctrl and the pixel core, each facing a routing channel that runs between the rows and carries the VIN rail and the tracks that join the blocks. Each block of the upper row sits as far left as it can while its columns into the channel clear those of the lower row. VSS runs along the bottom and top edges and down the right edge, and each block takes its supplies on short fingers from the rails. Each output leaves its pass block straight down to the macro's bottom edge on met4. The picture was made by `make picture`, which renders build/gds/krias_ldo.gds with KLayout in batch and the kit's layer colours.
 
 | Cell | Script | Size (um) | Area (um2) |
 | --- | --- | --- | --- |
 | krias_core | layout/krias_core.py | 141.8 by 131.7 | 18,671 |
 | krias_core_pix | layout/krias_core.py | 138.8 by 131.7 | 18,276 |
-| krias_bias | layout/krias_bias.py | 237.0 by 107.1 | 25,377 |
+| krias_bias | layout/krias_bias.py | 300.8 by 108.9 | 32,745 |
 | krias_pass, krias_pass_pix | layout/krias_pass.py | 382.0 by 314.6 | 120,180 each |
 | krias_ctrl | rtl/krias_ctrl.sv, OpenROAD flow | 50 by 50 | 2,500 |
 | krias_ldo | layout/krias_ldo.py | 786.000 by 510.470 | 401,230 (0.4012 mm2) |
 
 In the core the error amplifier has its signal path in one column: the input pair in common centroid (ABBA, each island in its own well on its source, dummies at both ends), the folding sinks and cascodes under it, and the cascoded mirror at the bottom. Stage 2 sits to its right, and the EAF network is mirrored above them so that its FOLD, N1 and PG pins face theirs across a routing channel. FOLD and FOLDI end face to face as two pins of the core, which krias_ldo joins, so that the core bench can break the inner loop there.
 
-The pass block draws the pass device as an array of 5 um fingers in 12 rows with its gate fed from both ends of every row, VIN and VOUT on met2 buses 4 um wide and met3 and met4 columns 6 um wide. These widths carry 10 mA within the kit's current-density rules at 90 C (2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4, 0.48 mA a via2 or via3). The divider's top is tapped at the output pin, each row of divider units has dummies at its ends, the tap tree and its decoder sit next to FB in a column left free of MIM, and the 200 pF MIM array lies over the rest of the block. The bias draws its 1 : 4 pair in common centroid, its mirror pair side by side, the degeneration resistor as one row, and the decoupling MIMs beside their lines.
+The pass block draws the pass device as an array of 5 um fingers in 12 rows with its gate fed from both ends of every row, VIN and VOUT on met2 buses 4 um wide and met3 and met4 columns 6 um wide. These widths carry 10 mA within the kit's current-density rules at 90 C (2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4, 0.48 mA a via2 or via3). The divider's top is tapped at the output pin, each row of divider units has dummies at its ends, the tap tree and its decoder sit next to FB in a column left free of MIM, and the 200 pF MIM array lies over the rest of the block. The bias draws its 1 : 4 pair in common centroid, its mirror pair side by side, the pull-up of its current sense as one strip of two 20 um gates, the degeneration resistor as one row, and the decoupling MIMs beside their lines.
 
 Each drawn cell has its own sign-off. `signoff run signoff/krias_core.toml`, `signoff/krias_bias.toml` and `signoff/krias_pass.toml` run the kit's KLayout deck and Magic's full rules, Magic extraction with netgen LVS against the cell's SPICE, and each block's own bench on its extracted netlist (core, biasstart, passblock and pixpassblock). `signoff run signoff/krias_ldo.toml` does the same for the whole macro, extracted flat with the standard cells of krias_ctrl, and runs its locked row, PSRR at 10 kHz and 10 mA. Every extraction in this revision is of capacitance only. In a trial, a resistance extraction of krias_pass gave 20,650 resistors and its passblock bench did not finish within 11 minutes of CPU a corner, so wire resistance is estimated by hand where it matters (see Pins).
 

@@ -141,6 +141,23 @@ Cutting each core's PB line while its channel is off cost the other output some 
 
 On the extracted pass blocks the capacitance at FB reads 580 to 611 fF over the corners (630 to 664 fF for VPIX) against the project limit of 250 fF, where the schematic gave about 240 fF. The tree and its group nodes carry little wiring (27 fF on FB itself), but each of the sixteen taps has about 29 fF of wiring from the divider rows to the tree, and the divider's segments join the taps with 75 Ohm each, so at the loop's frequencies the whole trim string's wiring hangs behind the selected tap and its two switches. The FB pole then sits near 1 / (2 pi 9.7 kOhm 0.6 pF), about 27 MHz at ss_hot, against a crossover near 11 MHz at 10 mA. The loop bench includes it, as it runs on the extracted blocks. Shorter tap lines, with the tree placed along the divider rows, are the fix. Until then both rows stand in signoff/pending with their figures.
 
+## Restart after a short VIN interruption
+
+With VIN at 0 V for 20 us and back in 10 us, EN tied to VIN and 120 Ohm on VOUT, VOUT took 45.4 us at ss_cold to come within 1% of its final value, and 21.4 us after 100 us at 0 V, against 20 us (restart bench, `signoff sim` on the blocks' extractions). The start-up took the level of NBC as proof that the bias ran. NBC is a 1 pF line on a stack of long diodes, which stops conducting far above the trip point of hold = NOR(NBC, BEN_B) once its current stops, and with VIN at 0 V the drain junction of its pfet source holds it near 0.65 V at -40 C. On the return hold stayed low, so the start-up never fired, BIAS_OK rose on a dead bias and REFSS kept its old 0.6 V. The start-up and biasstart benches start with every node at 0 V and could not see it.
+
+The bias now senses its own current. A copy of the NB branch (W = 2 um, L = 2 um) sinks from a node idle that a weak pfet pull-up (two W = 0.5 um, L = 20 um devices in series, 0.19 to 0.46 uA over the corners) lifts whenever the bias carries less than about a tenth of its current, whatever charge its lines kept. While idle is high, a second start-up pull (XMSU2, the size of XMSU) pulls PB, BIAS_OK = NOR(hold, BEN_B, idle) stays low, and both soft starts are clamped at VSS. The pull-up's gates take BEN_B and an nfet holds idle low while the bias is disabled. The pull-up costs about 0.3 uA at tt, and the iq bench reads 117.1 uA (116.7 uA before). The restart bench now gives 16.5 us at ss_cold, 16.0 us at ss_hot, 14.7 us at tt and 11.8 us at ff_hot, with no overshoot.
+
+Four attempts led there, each run with the restart bench and the operating point of the psrr deck:
+
+1. idle cleared NBC, so that hold replayed the whole start-up. The restart bench gave 18.0 us at ss_cold and 12.8 to 17.3 us at the other corners, but ngspice's gmin and source stepping then failed on the operating point at tt, where they had converged before, and every loop run at tt, ss_cold and ss_hot, and one at ff_hot, stopped at its operating-point check.
+2. idle fed hold itself, as NOR(BEN_B, NBC AND NOT idle). On the schematic bias the stepping then failed at ss_cold, ff_hot and ss_hot.
+3. idle drove its own start-up pull, the BIAS_OK gate and the soft-start clamps, with its pull-up's gates at VSS. On the schematic bias true gmin stepping converged at all four corners. But the pull-up also ran while the bias was disabled, so XMSU2 pulled PB against XMOFF1, and the func bench read 4.9 to 9.8 uA from VIN with EN low (limit 1 uA).
+4. The pull-up's gates take BEN_B and an nfet holds idle low while disabled, which is the circuit now. The func bench reads 0.30 uA at ff_hot with EN low, as before. On the extracted bias the stepping converges at tt and ff_hot and falls back to ngspice's transient operating point at ss_cold and ss_hot, where the extraction of the earlier start-up had converged by stepping and fell back at ff_hot instead.
+
+A one-off run outside the benches, with the bias schematic and the other blocks extracted, took VIN down to 0.6 V for 20 us at ss_cold and ff_hot: VOUT peaked at 1.285 and 1.393 V with the earlier start-up and at 1.199 and 1.224 V with the current sense.
+
+The first cut of the pull-up had four devices in series (0.10 to 0.23 uA) and widened the bias cell from 237 to 325 um, so two were kept. The wider cell moved krias_ctrl over the pass block's select ports, where the macro's channel columns met. layout/krias_ldo.py now moves each block of the upper row right until its columns into the channel clear those of the lower row, which keeps the macro at 786 by 510.47 um.
+
 ## Benches and planted faults left on the single-output macro
 
 When the pixel output was added to krias_ldo, the func and iq benches kept the single-output instance line and stopped with 'Too few parameters', the logic testbenches kept the single-output ports of krias_ctrl and failed 72 checks each, and two planted faults no longer applied to the files they patch. Each was brought to the present ports: func reads VOUT with VPIX off and on and VPIX itself, iq reads the current with VOUT alone and with both outputs, the testbenches cover both enables, both codes and BIAS_OK, and the faults patch the present RTL and bias drawing.
