@@ -224,7 +224,7 @@ where a row of the specification covers them.
      - Each soft start enters through an nfet switch (W = 1 um, L = 0.5 um)
        from VREF, driven by its channel's EN_A or ENP_A, so it is open while
        the channel is disabled or the bias is not up; the clamp stays at REFSS
-       behind it. The worst VREF current is 0.154 nA at
+       behind it. The worst VREF current is 0.163 nA at
        ss_hot.
      - ``enable`` at every corner (vref_current: both outputs off, each on,
        both on, at most 10 nA). The func bench keeps its rows.

@@ -60,34 +60,34 @@ Each control pin is a met2 strip 0.4 um wide on a 0.9 um pitch, reaching in from
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of revision f246bbc, which runs `signoff run` on each configuration. In signoff/krias.toml every analog block (both cores, both pass blocks and the bias) is simulated from its extracted layout (Magic, capacitance only, with parallel fingers merged) and krias_ctrl from its mapped netlist, at the corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.65 V, -40 C, high-resistance passives), ff_hot (ff, 1.95 V, 85 C, low-resistance passives) and ss_hot (ss, 1.65 V, 85 C, high-resistance passives). The worst figure is given with its corner. Rows marked pending stand in signoff/pending with their figure and cause, and the sign-off prints them on every run. In this revision signoff/krias.toml and signoff/krias_core.toml end in SIGNOFF OPEN (not signed off), and signoff/krias_bias.toml, krias_pass.toml and krias_ldo.toml end in SIGNOFF PASS.
+Every figure below comes from `.ci/run` on a clean clone of revision 4939371, which runs `signoff run` on each configuration. In signoff/krias.toml every analog block (both cores, both pass blocks and the bias) is simulated from its extracted layout (Magic, capacitance only, with parallel fingers merged) and krias_ctrl from its mapped netlist, at the corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.65 V, -40 C, high-resistance passives), ff_hot (ff, 1.95 V, 85 C, low-resistance passives) and ss_hot (ss, 1.65 V, 85 C, high-resistance passives). The worst figure is given with its corner. Rows marked pending stand in signoff/pending with their figure and cause, and the sign-off prints them on every run. In this revision signoff/krias.toml and signoff/krias_core.toml end in SIGNOFF OPEN (not signed off), and signoff/krias_bias.toml, krias_pass.toml and krias_ldo.toml end in SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Status |
 | --- | --- | --- | --- | --- |
-| Phase margin, 0 to 10 mA | at least 45 deg | 41.2 deg | ff_hot, 10 mA | missed, 7 of 20 runs without a figure, pending |
-| EAF inner-loop margin, 0 to 10 mA (project row) | at least 45 deg | 52.3 deg | 13 of 20 runs | 7 runs without a figure, pending |
+| Phase margin, 0 to 10 mA | at least 45 deg | 41.2 deg | ff_hot, 10 mA | missed, 4 of 20 runs without a figure, pending |
+| EAF inner-loop margin, 0 to 10 mA (project row) | at least 45 deg | 52.3 deg | 16 of 20 runs | 4 runs without a figure, pending |
 | Core inner-loop margin, core alone, 0 and 10 mA (krias_core.toml) | at least 45 deg | 49.7 deg | ff_hot, 10 mA | met |
-| PSRR at 10 kHz, 10 mA | at least 40 dB | 44.4 dB | ss_hot | met |
-| PSRR at 10 kHz, 10 mA, macro extracted whole (krias_ldo.toml) | at least 40 dB | 48.9 dB | ss_cold | met |
-| PSRR at 1 MHz, 10 mA (stretch) | at least 20 dB | 19.8 dB | ss_hot | missed |
+| PSRR at 10 kHz, 10 mA | at least 40 dB | 46.8 dB | ss_cold | met |
+| PSRR at 10 kHz, 10 mA, macro extracted whole (krias_ldo.toml) | at least 40 dB | 45.3 dB | ss_hot | met |
+| PSRR at 1 MHz, 10 mA (stretch) | at least 20 dB | 19.5 dB | ss_hot | missed |
 | Undershoot, 0.5 to 10 mA, 1 us edges | at most 250 mV | 229 mV | ss_hot | met |
 | Overshoot on release | at most 250 mV | 193 mV | ss_hot | met |
 | Output after one-point trim | within 15 mV | no figure | every sample stops at -40 C | pending |
 | Untrimmed error inside the trim range (project row) | within 45 mV | no figure | as above | pending |
-| Trim step, smallest and largest | 4.5 to 7.5 mV | -0.03 and 11.98 mV | ss_hot | missed, pending |
+| Trim step, smallest and largest | 4.5 to 7.5 mV | 5.55 and 6.43 mV | ss_cold, ss_hot | met |
 | Trim span, code 0 to 15 | 80 to 100 mV | 89.3 mV | ss_cold | met |
-| Load regulation | at most 0.5 mV/mA | 0.058 mV/mA | ss_cold | met |
+| Load regulation | at most 0.5 mV/mA | 0.022 mV/mA | ss_cold | met |
 | Output at code 1000b, 1 mA, tt | 1.19 to 1.21 V | 1.2029 V | tt | met |
 | Output at code 1000b, 1 mA, corners | 1.155 to 1.245 V | 1.2061 V | ff_hot | met |
-| Settling after a 10 us VIN ramp | at most 20 us | 17.9 us | ss_cold | met |
+| Settling after a 10 us VIN ramp | at most 20 us | 18.0 us | ss_cold | met |
 | Output after 1 us, 10 us and 1 ms ramps | 1.14 to 1.26 V | 1.2061 V | ff_hot | met |
 | Bias current after a ramp | at least 0.5 uA | 1.54 uA | ss_cold | met |
 | Restart after 20 us and 100 us at 0 V, 10 us return ramp, 10 mA (project row) | at most 20 us | 16.5 us | ss_cold, 20 us at 0 V | met |
-| Quiescent current, no load, VPIX off | at most 120 uA | 116.7 uA | tt | met |
-| Output noise, 100 Hz to 100 kHz (stretch) | at most 150 uV | 141.4 uV | ss_hot, no load | met |
-| Supply ripple, 100 mV steps at 1 MHz, 10 mA (stretch) | at most 10 mV | 55.3 mV | ss_hot | missed |
-| Model PSRR at 10 kHz less the transistors', 10 mA | within 3 dB | -0.65 dB | ss_hot (no figure at ff_hot, ss_cold) | pending |
-| Controller Ki from the block runs, 10 mA (project row) | at least 2 per us | 2.60 per us | ss_hot (no figure at ff_hot, ss_cold) | pending |
+| Quiescent current, no load, VPIX off | at most 120 uA | 117.1 uA | tt | met |
+| Output noise, 100 Hz to 100 kHz (stretch) | at most 150 uV | 137.5 uV | ss_hot, no load | met |
+| Supply ripple, 100 mV steps at 1 MHz, 10 mA (stretch) | at most 10 mV | 54.6 mV | ss_hot | missed |
+| Model PSRR at 10 kHz less the transistors', 10 mA | within 3 dB | -0.65 dB | ss_hot (no figure at ss_cold) | pending |
+| Controller Ki from the block runs, 10 mA (project row) | at least 2 per us | 2.60 per us | ss_hot (no figure at ss_cold) | pending |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus, RTL and mapped netlist | met |
 | Worst setup and hold slack of krias_ctrl, 5% derate | at least 0 ns | 2.96 and 0.41 ns | ss_100C_1v60, ff_n40C_1v95 | met |
 | Routing and DRC violations of krias_ctrl | 0 | 0 | stock OpenROAD flow | met |
@@ -97,24 +97,24 @@ Every figure below comes from `.ci/run` on a clean clone of revision f246bbc, wh
 | Output with EN low (project row) | at most 50 mV | 0.0001 mV | ff_hot | met |
 | VIN current with EN low (project row) | at most 1 uA | 0.30 uA | ff_hot | met |
 | VOUT peak on EN rising, first and after 4 us off (project row) | at most 1.26 V | 1.2062 V | ff_hot | met |
-| Current drawn from VREF in any steady state (project row) | at most 10 nA | 0.154 nA | ss_hot | met |
-| VPIX PSRR at 10 kHz, 5 mA | at least 40 dB | 42.2 dB | ss_hot | met |
-| VPIX PSRR at 1 MHz, 5 mA (stretch) | at least 20 dB | 12.0 dB | ss_hot | missed |
+| Current drawn from VREF in any steady state (project row) | at most 10 nA | 0.163 nA | ss_hot | met |
+| VPIX PSRR at 10 kHz, 5 mA | at least 40 dB | 44.8 dB | ss_hot | met |
+| VPIX PSRR at 1 MHz, 5 mA (stretch) | at least 20 dB | 11.0 dB | ss_hot | missed |
 | VPIX undershoot and overshoot, 0.25 to 5 mA | at most 250 mV | 208 and 155 mV | ss_hot | met |
-| VPIX trim step, smallest and largest | 4.5 to 7.5 mV | -0.90 and 13.17 mV | ss_hot | missed, pending |
+| VPIX trim step, smallest and largest | 4.5 to 7.5 mV | 5.74 and 6.54 mV | ss_cold, ss_hot | met |
 | VPIX trim span | 80 to 100 mV | 92.4 mV | ff_hot | met |
-| VPIX load regulation | at most 0.5 mV/mA | 1.44 mV/mA | ss_hot | missed, pending |
+| VPIX load regulation | at most 0.5 mV/mA | 0.043 mV/mA | ss_cold | met |
 | VPIX at code 1000b, 1 mA, tt and corners | 1.39 to 1.41 V, 1.355 to 1.445 V | 1.4061 and 1.4097 V | tt, ff_hot | met |
-| VPIX settling after a 10 us ramp, and after 1 us to 1 ms ramps | at most 20 us, 1.33 to 1.47 V | 17.9 us, 1.4098 V | ss_cold, ff_hot | met |
-| Quiescent current, both outputs on | at most 240 uA | 237.5 uA | tt | met |
-| VPIX noise (stretch) | at most 150 uV | 163.6 uV | ss_hot | missed |
+| VPIX settling after a 10 us ramp, and after 1 us to 1 ms ramps | at most 20 us, 1.33 to 1.47 V | 18.0 us, 1.4098 V | ss_cold, ff_hot | met |
+| Quiescent current, both outputs on | at most 240 uA | 237.8 uA | tt | met |
+| VPIX noise (stretch) | at most 150 uV | 160.4 uV | ss_hot | missed |
 | VPIX FB resistance and capacitance (project rows) | 10 kOhm, 250 fF | 9.24 kOhm, 664 fF | ss_hot, tt | capacitance missed, pending |
-| VPIX ringing (project row) | at most 1 mV | 0.0003 mV | ss_hot | met |
+| VPIX ringing (project row) | at most 1 mV | 0.0004 mV | ss_hot | met |
 | VPIX phase margin, VPIX trim rows | | no figure | no pixloop bench; trim stops at -40 C | pending |
 
-signoff/krias_ldo.toml extracts the whole macro flat with the standard cells of krias_ctrl and runs the psrr bench on it at the four corners. Its PSRR at 10 kHz and 10 mA is 48.9 dB at worst (ss_cold, 50.9 dB at best), while signoff/krias.toml, which joins the blocks' own extractions, gives 44.4 dB at ss_hot.
+signoff/krias_ldo.toml extracts the whole macro flat with the standard cells of krias_ctrl and runs the psrr bench on it at the four corners. Its PSRR at 10 kHz and 10 mA is 45.3 dB at worst (ss_hot, 50.9 dB at best), while signoff/krias.toml, which joins the blocks' own extractions, gives 46.8 dB at worst (ss_cold).
 
-Most of the open rows share one cause. On the extracted macro, ngspice's operating point does not converge by Newton's method from its own starting point, and at several corners neither gmin nor source stepping reaches it either. Its transient fallback then either leaves a point unsettled, which is what breaks the trim steps and the VPIX load regulation at ss_hot, or settles the bias in its zero-current state at -40 C, where the trim bench stops on every sample, and where the loop bench and the model bench's controller deck stop at their operating-point checks. The transient benches, which start the bias from a VIN ramp, run at every corner, and bias_startup is met. The sign-off notes the same fallback on the psrr, loadstep, noise and ripple benches, whose figures are therefore less certain than the table shows. The phase margin at ff_hot and 10 mA (41.2 degrees, where the schematic gave 50.0) follows from the FB capacitance of the drawn pass block, 611 fF against a budget of 250 fF, which doc/design_notes.md explains. doc/crossings.md and doc/design_budget.md are from earlier revisions and have not been run again.
+Most of the open rows share one cause. On the extracted macro, ngspice's operating point does not converge by Newton's method from its own starting point, and at several corners neither gmin nor source stepping reaches it either. Its transient fallback then either leaves a point unsettled or settles the bias in its zero-current state at -40 C, where the trim bench stops on every sample, and where the loop bench and the model bench's controller deck stop at their operating-point checks. The transient benches, which start the bias from a VIN ramp, run at every corner, and bias_startup is met. The sign-off notes the same fallback on the psrr, loadstep, trimsweep, dc, noise and ripple benches, whose figures are therefore less certain than the table shows. Which corners need the fallback changes with small changes to the circuit. In the run named above the psrr bench fell back at ss_cold on the blocks' extractions and at ss_hot on the macro extracted whole, and the PSRR at 10 kHz and ss_hot on the blocks' extractions read 49.2 dB, where the previous revision's run had read 44.4 dB. The phase margin at ff_hot and 10 mA (41.2 degrees, where the schematic gave 50.0) follows from the FB capacitance of the drawn pass block, 611 fF against a budget of 250 fF, which doc/design_notes.md explains. doc/crossings.md and doc/design_budget.md are from earlier revisions and have not been run again.
 
 ## Model and logic
 
@@ -134,7 +134,7 @@ The macro places the two pass blocks on its lower row, VOUT's on the left and VP
 | --- | --- | --- | --- |
 | krias_core | layout/krias_core.py | 141.8 by 131.7 | 18,671 |
 | krias_core_pix | layout/krias_core.py | 138.8 by 131.7 | 18,276 |
-| krias_bias | layout/krias_bias.py | 300.8 by 108.9 | 32,745 |
+| krias_bias | layout/krias_bias.py | 304.3 by 108.9 | 33,126 |
 | krias_pass, krias_pass_pix | layout/krias_pass.py | 382.0 by 314.6 | 120,180 each |
 | krias_ctrl | rtl/krias_ctrl.sv, OpenROAD flow | 50 by 50 | 2,500 |
 | krias_ldo | layout/krias_ldo.py | 786.000 by 510.470 | 401,230 (0.4012 mm2) |
@@ -161,11 +161,11 @@ Run the unit tests and then the whole sign-off, as CI does:
 
 signoff/krias.toml simulates each drawn block from Magic's extraction with its parallel fingers merged into multi-finger devices. `make extracted` takes the extraction from `signoff extract` with each block's own configuration and merges it with krias/fingers.py into build/extracted/. Magic writes every finger of a drawn array as a device of its own, and ngspice's set-up time grows faster than the count of instances, so the merge cuts each run's set-up from minutes to seconds. The merged netlists keep every wiring capacitance, and ngspice bins a merged device by the width of one finger (wnflag=1).
 
-The planted faults of signoff/krias.toml are tests/faults/bias_startup_open.patch (caught by the bias start-up row), tests/faults/bias_resistor_doubled.patch (a bias resistor drawn twice as long, meant for the model's Ki row, which has no figure at two corners in this revision, so the fault stands in signoff/pending) and tests/faults/logic_sel_follows_disabled.patch (caught by the logic bench). The two bias faults change the schematic and the layout together. tests/faults/sink_on_wrong_resistor.patch must fail LVS in signoff/krias_core.toml.
+The planted faults of signoff/krias.toml are tests/faults/bias_startup_open.patch (caught by the bias start-up row), tests/faults/bias_resistor_doubled.patch (a bias resistor drawn twice as long, meant for the model's Ki row, which has no figure at ss_cold in this revision, so the fault stands in signoff/pending) and tests/faults/logic_sel_follows_disabled.patch (caught by the logic bench). The two bias faults change the schematic and the layout together. tests/faults/sink_on_wrong_resistor.patch must fail LVS in signoff/krias_core.toml.
 
 The sign-off corners pair the slow process with the cold end and the fast process with the hot end, and ss_hot adds the slow process at the hot end with 1.65 V. To check the crossings that the specification's ranges also allow, run `make crossings`. It runs biasstart, loop, passblock, trimsweep, func and dc once at each crossing of crossings/krias_crossings.toml, with `JOBS` cores (2 by default) for each `signoff sim`, and crossings/write_crossings.py writes the figures to doc/crossings.md. It is not part of CI or of `make test`. doc/crossings.md is from an earlier revision, when the bias and pass blocks were schematic, and has not been run again since.
 
-On 8 cores, `.ci/run` on a clean clone took 41 minutes in all, over the 30 minutes that CI is meant to take. The spec check of signoff/krias.toml alone took 33 minutes, most of it in operating points that fall back to ngspice's stepping: the 80 trim samples (a start-up transient and 12 operating points each), the 20 loop runs (5 each) and the load steps. The block and macro sign-offs run beside it, two at a time.
+On 8 cores, `.ci/run` on a clean clone of revision 4939371 took 75 minutes in all, far over the 30 minutes that CI is meant to take (41 minutes for the previous revision). The spec check of signoff/krias.toml alone took 62 minutes, most of it in operating points that fall back to ngspice's stepping: the 80 trim samples (a start-up transient and up to 12 operating points each, about 2.6 minutes a sample), the 20 loop runs (5 each) and the load steps. Each trim sample now passes more of its conditions before it stops at -40 C, and 16 loop runs instead of 13 reach their AC analyses. The block and macro sign-offs run beside it, two at a time.
 
 ## Project layout
 

@@ -2,7 +2,7 @@
 
 KRIAS is a 1.2 V low-dropout regulator hard macro in SKY130 for the analog column readout of a CMOS image sensor. It runs from a 1.65 to 1.95 V rail that the sensor's switching logic shares, so it is built for supply rejection. It needs no external capacitor: the output carries 200 pF of on-chip MIM capacitance, and the loop is compensated by enhanced active feedback, which makes it stable from no load to 10 mA. The output is set once in production by a 4-bit trim code. A second output, VPIX at 1.4 V for the pixel array, has its own enable and trim code. In this revision VPIX is a first cut: several of its rows are met, and those that are not stand open in signoff/pending.
 
-The regulator contains, for each output, a folded-cascode error amplifier, a common-source second stage, the enhanced active feedback network, a pfet_01v8 pass device with a res_high_po divider and a tap-selection tree, and 200 pF of MIM. The two outputs share a beta-multiplier bias with start-up, a soft start of VREF for each output, and a small block of standard cells (krias_ctrl) that buffers the enables, holds them until the bias runs, and holds each trim code while its output is off.
+The regulator contains, for each output, a folded-cascode error amplifier, a common-source second stage, the enhanced active feedback network, a pfet_01v8 pass device with a res_high_po divider and a tap-selection tree, and 200 pF of MIM. The two outputs share a beta-multiplier bias with a start-up that senses the bias current, so that the regulator restarts after any VIN interruption, a soft start of VREF for each output, and a small block of standard cells (krias_ctrl) that buffers the enables, holds them until the bias runs, and holds each trim code while its output is off.
 
 ## Pins
 
@@ -37,7 +37,7 @@ You connect nothing to VOUT but the load. The 200 pF inside the macro is part of
 
 ## Electrical characteristics
 
-Each figure below was simulated in ngspice with the SKY130 models, with every analog block simulated from its extracted layout (Magic, capacitance only) and krias_ctrl from its mapped netlist. A figure marked *model* comes from the behavioural model (krias/model.py) with parameters that its bench took from block simulations at the same corner. Every figure comes from the sign-off in `.ci/run` on a clean clone of revision f246bbc (the run that the README names). Typical values are at tt (1.8 V, 27 C, typical passives). Minimum and maximum values are the worst over the sign-off corners tt, ss_cold (ss, 1.65 V, -40 C, high-resistance passives), ff_hot (ff, 1.95 V, 85 C, low-resistance passives) and ss_hot (ss, 1.65 V, 85 C, high-resistance passives). Trim code 1000b and a 1 mA load apply unless stated.
+Each figure below was simulated in ngspice with the SKY130 models, with every analog block simulated from its extracted layout (Magic, capacitance only) and krias_ctrl from its mapped netlist. A figure marked *model* comes from the behavioural model (krias/model.py) with parameters that its bench took from block simulations at the same corner. Every figure comes from the sign-off in `.ci/run` on a clean clone of revision 4939371 (the run that the README names). Typical values are at tt (1.8 V, 27 C, typical passives). Minimum and maximum values are the worst over the sign-off corners tt, ss_cold (ss, 1.65 V, -40 C, high-resistance passives), ff_hot (ff, 1.95 V, 85 C, low-resistance passives) and ss_hot (ss, 1.65 V, 85 C, high-resistance passives). Trim code 1000b and a 1 mA load apply unless stated.
 
 ### VOUT
 
@@ -46,40 +46,43 @@ Each figure below was simulated in ngspice with the SKY130 models, with every an
 | Output voltage, untrimmed | 1 mA, code 1000b, no mismatch | 1.155 to 1.245 V | 1.2061 V | ff_hot | func, extracted |
 | Output voltage, untrimmed, typical | 1 mA, code 1000b, tt | 1.19 to 1.21 V | 1.2029 V | tt | func, extracted |
 | Output error after trim | 20 mismatch samples a corner | within 15 mV | no figure | | trim, extracted (pending) |
-| Load regulation | 0 to 10 mA | at most 0.5 mV/mA | 0.058 mV/mA | ss_cold | dc, extracted |
-| PSRR at 10 kHz | 10 mA | at least 40 dB | 44.4 dB | ss_hot | psrr, extracted |
-| PSRR at 10 kHz, macro extracted whole | 10 mA | at least 40 dB | 48.9 dB | ss_cold | psrr, krias_ldo.toml |
-| PSRR at 1 MHz | 10 mA | at least 20 dB (stretch) | 19.8 dB | ss_hot | psrr, extracted |
-| Phase margin | 0 to 10 mA | at least 45 deg | 41.2 deg | ff_hot, 10 mA | loop, extracted (7 of 20 runs without a figure) |
+| Load regulation | 0 to 10 mA | at most 0.5 mV/mA | 0.022 mV/mA | ss_cold | dc, extracted |
+| PSRR at 10 kHz | 10 mA | at least 40 dB | 46.8 dB | ss_cold | psrr, extracted |
+| PSRR at 10 kHz, macro extracted whole | 10 mA | at least 40 dB | 45.3 dB | ss_hot | psrr, krias_ldo.toml |
+| PSRR at 1 MHz | 10 mA | at least 20 dB (stretch) | 19.5 dB | ss_hot | psrr, extracted |
+| Phase margin | 0 to 10 mA | at least 45 deg | 41.2 deg | ff_hot, 10 mA | loop, extracted (4 of 20 runs without a figure) |
 | Undershoot | 0.5 to 10 mA, 1 us edge | at most 250 mV | 229 mV | ss_hot | loadstep, extracted |
 | Overshoot | 10 to 0.5 mA, 1 us edge | at most 250 mV | 193 mV | ss_hot | loadstep, extracted |
-| Start-up time to 1% | 10 us VIN ramp, EN tied to VIN, 0 and 10 mA | at most 20 us | 17.9 us | ss_cold | startup, extracted |
+| Start-up time to 1% | 10 us VIN ramp, EN tied to VIN, 0 and 10 mA | at most 20 us | 18.0 us | ss_cold | startup, extracted |
 | Restart time to 1% | 10 us VIN return ramp after 20 us and 100 us at 0 V, EN tied to VIN, 10 mA | at most 20 us | 16.5 us | ss_cold | restart, extracted |
 | Peak on EN rising | first and 4 us after EN fell, 120 Ohm and no load | at most 1.26 V | 1.2062 V | ff_hot | enable, extracted |
-| Quiescent current | no load, VPIX off, 1.8 V, 27 C, tt | at most 120 uA | 116.7 uA | tt | iq, extracted |
-| Output noise | 100 Hz to 100 kHz, 0 and 10 mA | at most 150 uV (stretch) | 141.4 uV | ss_hot, no load | noise, extracted |
-| Output ripple | 100 mV VIN steps, 5 ns edges, 1 MHz, 10 mA | at most 10 mV (stretch) | 55.3 mV | ss_hot | ripple, extracted |
+| Quiescent current | no load, VPIX off, 1.8 V, 27 C, tt | at most 120 uA | 117.1 uA | tt | iq, extracted |
+| Output noise | 100 Hz to 100 kHz, 0 and 10 mA | at most 150 uV (stretch) | 137.5 uV | ss_hot, no load | noise, extracted |
+| Output ripple | 100 mV VIN steps, 5 ns edges, 1 MHz, 10 mA | at most 10 mV (stretch) | 54.6 mV | ss_hot | ripple, extracted |
+| Trim step | code 0 to 15, smallest and largest | 4.5 to 7.5 mV | 5.55 and 6.43 mV | ss_cold, ss_hot | trimsweep, extracted |
 | Trim span | code 0 to 15 | 80 to 100 mV | 89.3 mV | ss_cold | trimsweep, extracted |
 | Output with EN low | 1.2 kOhm load | at most 50 mV | 0.0001 mV | ff_hot | func, extracted |
 | VIN current with EN low | EN and ENP low | at most 1 uA | 0.30 uA | ff_hot | func, extracted |
-| Current from VREF | in steady state, either output on or off, bias up or down | at most 10 nA | 0.154 nA | ss_hot | enable, extracted |
+| Current from VREF | in steady state, either output on or off, bias up or down | at most 10 nA | 0.163 nA | ss_hot | enable, extracted |
 
 ### VPIX (first cut)
 
 | Parameter | Conditions | Specified | Worst over the corners | Corner | Source |
 | --- | --- | --- | --- | --- | --- |
 | Output voltage, untrimmed | 1 mA, code 1000b, no mismatch | 1.355 to 1.445 V | 1.4097 V | ff_hot | func, extracted |
-| PSRR at 10 kHz | 5 mA | at least 40 dB | 42.2 dB | ss_hot | psrr, extracted |
-| PSRR at 1 MHz | 5 mA | at least 20 dB (stretch) | 12.0 dB | ss_hot | psrr, extracted |
+| PSRR at 10 kHz | 5 mA | at least 40 dB | 44.8 dB | ss_hot | psrr, extracted |
+| PSRR at 1 MHz | 5 mA | at least 20 dB (stretch) | 11.0 dB | ss_hot | psrr, extracted |
 | Undershoot and overshoot | 0.25 to 5 mA, 1 us edges | at most 250 mV | 208 and 155 mV | ss_hot | loadstep, extracted |
-| Start-up time to 1% | 10 us VIN ramp | at most 20 us | 17.9 us | ss_cold | startup, extracted |
+| Start-up time to 1% | 10 us VIN ramp | at most 20 us | 18.0 us | ss_cold | startup, extracted |
+| Load regulation | 0 to 5 mA | at most 0.5 mV/mA | 0.043 mV/mA | ss_cold | dc, extracted |
+| Trim step | code 0 to 15, smallest and largest | 4.5 to 7.5 mV | 5.74 and 6.54 mV | ss_cold, ss_hot | trimsweep, extracted |
 | Trim span | code 0 to 15 | 80 to 100 mV | 92.4 mV | ff_hot | trimsweep, extracted |
-| Quiescent current, both outputs on | no load, 1.8 V, 27 C, tt | at most 240 uA | 237.5 uA | tt | iq, extracted |
-| Output noise | 100 Hz to 100 kHz | at most 150 uV (stretch) | 163.6 uV | ss_hot | noise, extracted |
+| Quiescent current, both outputs on | no load, 1.8 V, 27 C, tt | at most 240 uA | 237.8 uA | tt | iq, extracted |
+| Output noise | 100 Hz to 100 kHz | at most 150 uV (stretch) | 160.4 uV | ss_hot | noise, extracted |
 
 The VPIX phase margin has no bench yet, and its trim rows stop at -40 C as VOUT's do.
 
-The trimmed accuracy has no figure in this revision, because the trim bench stops at its -40 C conditions, where ngspice settles the bias of the extracted macro in its zero-current state (signoff/pending). The trim steps and the VPIX load regulation at ss_hot come from operating points that ngspice reached only by its transient fallback, and are not yet a measure of the circuit. The phase margin at ff_hot and 10 mA falls short of 45 degrees because of the FB capacitance of the drawn pass block. The output ripple under edged supply steps misses the 10 mV that the specification sets as a stretch goal. The quiescent current is specified at tt only. When one output is enabled while the other runs, the running output moves by up to 234 mV with resistive loads (120 Ohm on VOUT, 280 Ohm on VPIX), and by more with a constant-current load. The specification has no row for it.
+The trimmed accuracy has no figure in this revision, because the trim bench stops at its -40 C conditions, where ngspice settles the bias of the extracted macro in its zero-current state (signoff/pending). The phase margin at ff_hot and 10 mA falls short of 45 degrees because of the FB capacitance of the drawn pass block. The output ripple under edged supply steps misses the 10 mV that the specification sets as a stretch goal. The quiescent current is specified at tt only. When one output is enabled while the other runs, the running output moves by up to 234 mV with resistive loads (120 Ohm on VOUT, 280 Ohm on VPIX), and by more with a constant-current load. The specification has no row for it.
 
 ## Curves
 
@@ -109,12 +112,12 @@ krias/model.py describes the loop as the plan writes it. Above the dominant pole
 
 where Gc is the controller from FB to the pass gate and e is the share of VIN that the error amplifier and bias refer to their input. The model bench (`signoff sim signoff/krias.toml model`) takes gm1, N Ck1, Rk, the open-loop gain, the second stage's gain and pole and e from the controller in place with the outer loop open at AC, gmp, the output conductance, Cout, the divider and the FB node from the pass block alone, the spread of every current source and of the pair from 24 copies of each device with the kit's mismatch switched on, and their noise from .noise of one device each. It also runs the whole regulator's PSRR at 10 kHz.
 
-| Figure at 10 mA | tt | ss_hot | ss_cold, ff_hot |
-| --- | --- | --- | --- |
-| Model PSRR at 10 kHz less the transistors' (dB) | -0.42 | -0.65 | no figure |
-| Ki (1/us) | 3.26 | 2.60 | no figure |
+| Figure at 10 mA | tt | ss_hot | ff_hot | ss_cold |
+| --- | --- | --- | --- | --- |
+| Model PSRR at 10 kHz less the transistors' (dB) | -0.43 | -0.65 | -0.31 | no figure |
+| Ki (1/us) | 3.26 | 2.60 | 4.06 | no figure |
 
-At ss_cold and ff_hot the model bench's controller deck, in which the blocks are joined by hand with FB tied to INN at DC only, stops at its operating-point check, for the convergence trouble of the extracted macro that the README describes. The model draws 2000 parts at each corner from the offsets of the pair, the tail, the folding sinks, the mirror, the EAF copy and the divider, and trims each with krias/trim.py. Its yield figures belong to the trim yield work that follows this revision.
+At ss_cold the model bench's controller deck, in which the blocks are joined by hand with FB tied to INN at DC only, stops at its operating-point check, for the convergence trouble of the extracted macro that the README describes. The model draws 2000 parts at each corner from the offsets of the pair, the tail, the folding sinks, the mirror, the EAF copy and the divider, and trims each with krias/trim.py. Its yield figures belong to the trim yield work that follows this revision.
 
 The model's phase margin at 10 mA reads high, because it leaves out the poles of the mirror and folding nodes and of the inner loop. The loop bench is the figure of record for stability.
 

@@ -152,11 +152,11 @@ Four attempts led there, each run with the restart bench and the operating point
 1. idle cleared NBC, so that hold replayed the whole start-up. The restart bench gave 18.0 us at ss_cold and 12.8 to 17.3 us at the other corners, but ngspice's gmin and source stepping then failed on the operating point at tt, where they had converged before, and every loop run at tt, ss_cold and ss_hot, and one at ff_hot, stopped at its operating-point check.
 2. idle fed hold itself, as NOR(BEN_B, NBC AND NOT idle). On the schematic bias the stepping then failed at ss_cold, ff_hot and ss_hot.
 3. idle drove its own start-up pull, the BIAS_OK gate and the soft-start clamps, with its pull-up's gates at VSS. On the schematic bias true gmin stepping converged at all four corners. But the pull-up also ran while the bias was disabled, so XMSU2 pulled PB against XMOFF1, and the func bench read 4.9 to 9.8 uA from VIN with EN low (limit 1 uA).
-4. The pull-up's gates take BEN_B and an nfet holds idle low while disabled, which is the circuit now. The func bench reads 0.30 uA at ff_hot with EN low, as before. On the extracted bias the stepping converges at tt and ff_hot and falls back to ngspice's transient operating point at ss_cold and ss_hot, where the extraction of the earlier start-up had converged by stepping and fell back at ff_hot instead.
+4. The pull-up's gates take BEN_B and an nfet holds idle low while disabled, which is the circuit now. The func bench reads 0.30 uA at ff_hot with EN low, as before. In CI (revision 4939371) the psrr bench's operating point falls back to ngspice's transient operating point at ss_cold on the blocks' extractions and at ss_hot on the macro extracted whole, the loop bench still stops at ss_cold except at 50 uA, and the trim steps and the VPIX load regulation at ss_hot, which the fallback had broken, are met.
 
 A one-off run outside the benches, with the bias schematic and the other blocks extracted, took VIN down to 0.6 V for 20 us at ss_cold and ff_hot: VOUT peaked at 1.285 and 1.393 V with the earlier start-up and at 1.199 and 1.224 V with the current sense.
 
-The first cut of the pull-up had four devices in series (0.10 to 0.23 uA) and widened the bias cell from 237 to 325 um, so two were kept. The wider cell moved krias_ctrl over the pass block's select ports, where the macro's channel columns met. layout/krias_ldo.py now moves each block of the upper row right until its columns into the channel clear those of the lower row, which keeps the macro at 786 by 510.47 um.
+The first cut of the pull-up had four devices in series (0.10 to 0.23 uA) and widened the bias cell from 237 to 325 um, so two were kept, and the cell is now 304.3 um wide. The wider cell moved krias_ctrl over the pass block's select ports, where the macro's channel columns met. layout/krias_ldo.py now moves each block of the upper row right until its columns into the channel clear those of the lower row, which keeps the macro at 786 by 510.47 um.
 
 ## Benches and planted faults left on the single-output macro
 
