@@ -252,5 +252,6 @@ where a row of the specification covers them.
      - After 20 us with VIN at 0 V, VOUT took 45.4 us to restart at ss_cold,
        because charge left on NBC stopped the start-up.
      - high
-     - A sense of the bias current clears NBC while the current is absent.
+     - While the bias current is absent, a sense of it pulls PB, holds
+       BIAS_OK low and clamps both soft starts.
      - ``restart`` at every corner (restart)
